@@ -1,0 +1,146 @@
+import math
+from dataclasses import dataclass, field
+
+
+class TrimError(Exception):
+    pass
+
+
+@dataclass
+class TrimResult:
+    code: int
+    vctrl: float
+    frequency: float
+    runs: int
+    branch: str
+    history: list = field(default_factory=list)
+
+
+class _Probe:
+    """measure() behind a cache and a run budget, with the history of runs."""
+
+    def __init__(self, measure, max_runs, target):
+        self.measure = measure
+        self.max_runs = max_runs
+        self.target = target
+        self.cache = {}
+        self.history = []
+
+    def __call__(self, code, vctrl):
+        key = (code, round(vctrl, 9))
+        if key in self.cache:
+            return self.cache[key]
+        if len(self.history) >= self.max_runs:
+            raise TrimError(f"{self.max_runs} runs spent before reaching the target, {self.best()}")
+        frequency = self.measure(code, vctrl)
+        if frequency is not None:
+            frequency = float(frequency)
+            if not math.isfinite(frequency) or frequency <= 0:
+                raise TrimError(f"code {code} at {vctrl:.4f} V: measured {frequency} Hz")
+        self.cache[key] = frequency
+        self.history.append((code, vctrl, frequency))
+        return frequency
+
+    def best(self):
+        points = [point for point in self.history if point[2] is not None]
+        if not points:
+            return "no run oscillated"
+        code, vctrl, frequency = min(points, key=lambda point: abs(point[2] - self.target))
+        return f"best code {code} at {vctrl:.4f} V gives {frequency / 1e9:.6f} GHz"
+
+
+def trim(measure, codes=range(8), target=2.40e9, vstart=0.9, vlow=0.5, vhigh=1.3,
+         tolerance=1e6, max_runs=12):
+    """Find a band code and a control voltage that put the tank at target.
+
+    measure(code, vctrl) returns the tank frequency in Hz, or None when the run
+    did not oscillate. The frequency falls as the code rises and rises with
+    vctrl. Raises TrimError when no code reaches the target inside
+    [vlow, vhigh] or max_runs is spent.
+    """
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes to trim over")
+    if not vlow <= vstart <= vhigh:
+        raise ValueError(f"start {vstart} V is outside {vlow} to {vhigh} V")
+    probe = _Probe(measure, max_runs, target)
+
+    # binary search for the codes around the target at vstart
+    # A code that does not oscillate is taken to lie below the target, because the
+    # lowest bands have the smallest tank resistance and so the least loop gain.
+    above, below = -1, len(codes)
+    while below - above > 1:
+        middle = (above + below) // 2
+        frequency = probe(codes[middle], vstart)
+        if frequency is not None and frequency >= target:
+            above = middle
+        else:
+            below = middle
+    candidates = [index for index in (above, below)
+                  if 0 <= index < len(codes) and probe(codes[index], vstart) is not None]
+    if not candidates:
+        raise TrimError(f"no code oscillates at {vstart} V, {probe.best()}")
+    first = min(candidates, key=lambda index: abs(probe(codes[index], vstart) - target))
+
+    # secant on vctrl, then a neighbouring code once per direction
+    index = first
+    visited = {first}
+    moved = set()
+    while True:
+        outcome = _secant(probe, codes[index], target, vstart, vlow, vhigh, tolerance)
+        if isinstance(outcome, tuple):
+            vctrl, frequency = outcome
+            return TrimResult(codes[index], vctrl, frequency, len(probe.history),
+                              "direct" if index == first else "neighbour", list(probe.history))
+
+        # above vhigh the band is too low, so go one code up in frequency
+        direction = -1 if outcome == "high" else 1
+        if direction in moved or index + direction in visited or not 0 <= index + direction < len(codes):
+            raise TrimError(
+                f"no code reaches {target / 1e9:.6f} GHz inside {vlow} to {vhigh} V "
+                f"(code {codes[index]} needs VCTRL {'above' if outcome == 'high' else 'below'} the range), "
+                f"{probe.best()}")
+        moved.add(direction)
+        index += direction
+        visited.add(index)
+
+
+def _secant(probe, code, target, vstart, vlow, vhigh, tolerance):
+    """Secant on vctrl for one code.
+
+    Returns (vctrl, frequency) on a hit, or "high" or "low" when the target
+    needs a vctrl above or below the range.
+    """
+    v0 = vstart
+    f0 = probe(code, v0)
+    if f0 is None:
+        raise TrimError(f"code {code} does not oscillate at {vstart} V, {probe.best()}")
+    if abs(f0 - target) <= tolerance:
+        return v0, f0
+
+    # second point 0.2 V toward the target
+    rising = f0 < target
+    v1 = min(max(v0 + (0.2 if rising else -0.2), vlow), vhigh)
+    if v1 == v0:
+        return "high" if rising else "low"
+    f1 = probe(code, v1)
+
+    for _ in range(probe.max_runs):
+        if f1 is None:
+            return "high" if v1 > v0 else "low"
+        if abs(f1 - target) <= tolerance:
+            return v1, f1
+        if f1 == f0:
+            return "high" if f1 < target else "low"
+        slope = (f1 - f0) / (v1 - v0)
+        if slope <= 0:
+            raise TrimError(f"code {code}: frequency does not rise with VCTRL between "
+                            f"{v0:.4f} and {v1:.4f} V, {probe.best()}")
+        v2 = v1 + (target - f1) / slope
+        if v2 > vhigh:
+            return "high"
+        if v2 < vlow:
+            return "low"
+        v0, f0 = v1, f1
+        v1, f1 = v2, probe(code, v2)
+    raise TrimError(f"code {code}: secant did not converge, {probe.best()}")

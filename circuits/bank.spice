@@ -1,0 +1,54 @@
+* 3-bit binary mim band bank with differential nmos switches
+.subckt bank TANKP TANKN BAND0 BAND1 BAND2 VDD VSS
+
+* lsb 0.34 pF a side, bit 1 two units, bit 2 four
+* switch 35 um a unit: q about 35 at 2.4 GHz on
+xc0p TANKP s0p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xc0n TANKN s0n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xs0 s0p BAND0 s0n VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=4
++ ad=5.08 as=7.61 pd=37.3 ps=56
+
+xc1p1 TANKP s1p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xc1p2 TANKP s1p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xc1n1 TANKN s1n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xc1n2 TANKN s1n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xs1 s1p BAND1 s1n VSS sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=8
++ ad=10.15 as=12.69 pd=72.6 ps=91.4
+
+xc2p1 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xc2p2 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xc2p3 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xc2p4 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xc2n1 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xc2n2 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xc2n3 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xc2n4 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xs2 s2p BAND2 s2n VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=16
++ ad=20.3 as=22.84 pd=144.9 ps=163.8
+
+* switch-node bias: 0 V when on, vdd/2 when off, so a 0.55 V tank swing
+* keeps drain to gate under 1.5 V at 1.98 V
+xb0 BAND0 off0 VDD VMID VSS biasinv
+xb1 BAND1 off1 VDD VMID VSS biasinv
+xb2 BAND2 off2 VDD VMID VSS biasinv
+* 20 kohm: a hundred times the 0.34 pF reactance at 2.4 GHz, so the bias costs no q
+xr0p s0p off0 VSS sky130_fd_pr__res_high_po w=0.35 l=21
+xr0n s0n off0 VSS sky130_fd_pr__res_high_po w=0.35 l=21
+xr1p s1p off1 VSS sky130_fd_pr__res_high_po w=0.35 l=21
+xr1n s1n off1 VSS sky130_fd_pr__res_high_po w=0.35 l=21
+xr2p s2p off2 VSS sky130_fd_pr__res_high_po w=0.35 l=21
+xr2n s2n off2 VSS sky130_fd_pr__res_high_po w=0.35 l=21
+
+* vmid = vdd/2 from 2 x 50 kohm, mim decoupled
+xrm1 VDD VMID VSS sky130_fd_pr__res_high_po w=0.35 l=53
+xrm2 VMID VSS VSS sky130_fd_pr__res_high_po w=0.35 l=53
+xcm VMID VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends bank
+
+* inverter supplied from vmid: its high level is vdd/2
+.subckt biasinv IN OUT VDD VMID VSS
+xp OUT IN VMID VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends biasinv
