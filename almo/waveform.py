@@ -7,6 +7,10 @@ class WaveformError(Exception):
     pass
 
 
+class NoOscillation(WaveformError):
+    pass
+
+
 def read_wrdata(path, names):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -83,6 +87,12 @@ def frequency(time, vp, vn, start, stop, min_amplitude=0.01):
     """
     crossings, _ = _cycles(time, vp, vn, start, stop, min_amplitude)
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def crossings(time, vp, vn, start, stop, min_amplitude=0.01):
+    """Rising zero crossings of vp - vn in [start, stop], in s."""
+    found, _ = _cycles(time, vp, vn, start, stop, min_amplitude)
+    return found
 
 
 def amplitude(time, vp, vn, start, stop, min_amplitude=0.01):
@@ -162,7 +172,7 @@ def _cycles(time, vp, vn, start, stop, min_amplitude):
     crossings, indices = _rising(time, difference)
     keep = (crossings >= start) & (crossings <= stop)
     if np.count_nonzero(keep) < 4:
-        raise WaveformError(
+        raise NoOscillation(
             f"{np.count_nonzero(keep)} rising crossings in {start:.6g} to {stop:.6g} s, no oscillation")
     crossings = crossings[keep]
     indices = indices[keep]
@@ -170,6 +180,6 @@ def _cycles(time, vp, vn, start, stop, min_amplitude):
     peaks = np.array([(difference[first + 1:last + 1].max() - difference[first + 1:last + 1].min()) / 2
                       for first, last in zip(indices[:-1], indices[1:])])
     if peaks.min() < min_amplitude:
-        raise WaveformError(
+        raise NoOscillation(
             f"a cycle of {peaks.min():.3g} V peak in {start:.6g} to {stop:.6g} s, no oscillation")
     return crossings, peaks

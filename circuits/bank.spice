@@ -1,37 +1,37 @@
 * 3-bit binary mim band bank with differential nmos switches
 .subckt bank TANKP TANKN BAND0 BAND1 BAND2 VDD VSS
 
-* lsb 0.34 pF a side, bit 1 two units, bit 2 four
-* switch 35 um a unit: q about 35 at 2.4 GHz on
-xc0p TANKP s0p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xc0n TANKN s0n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xs0 s0p BAND0 s0n VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=4
-+ ad=5.08 as=7.61 pd=37.3 ps=56
+* lsb 0.39 pF a side, bit 1 two units, bit 2 four
+* switch 40 um a unit: q about 35 at 2.4 GHz on
+xc0p TANKP s0p sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xc0n TANKN s0n sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xs0 s0p BAND0 s0n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
++ ad=5.8 as=8.7 pd=42.32 ps=63.48
 
-xc1p1 TANKP s1p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xc1p2 TANKP s1p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xc1n1 TANKN s1n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xc1n2 TANKN s1n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xs1 s1p BAND1 s1n VSS sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=8
-+ ad=10.15 as=12.69 pd=72.6 ps=91.4
+xc1p1 TANKP s1p sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xc1p2 TANKP s1p sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xc1n1 TANKN s1n sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xc1n2 TANKN s1n sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xs1 s1p BAND1 s1n VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8
++ ad=11.6 as=14.5 pd=84.64 ps=105.8
 
-xc2p1 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xc2p2 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xc2p3 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xc2p4 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xc2n1 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xc2n2 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xc2n3 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xc2n4 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xs2 s2p BAND2 s2n VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=16
-+ ad=20.3 as=22.84 pd=144.9 ps=163.8
+xc2p1 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xc2p2 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xc2p3 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xc2p4 TANKP s2p sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xc2n1 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xc2n2 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xc2n3 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xc2n4 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+xs2 s2p BAND2 s2n VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16
++ ad=23.2 as=26.1 pd=169.28 ps=190.44
 
 * switch-node bias: 0 V when on, vdd/2 when off, so a 0.55 V tank swing
 * keeps drain to gate under 1.5 V at 1.98 V
 xb0 BAND0 off0 VDD VMID VSS biasinv
 xb1 BAND1 off1 VDD VMID VSS biasinv
 xb2 BAND2 off2 VDD VMID VSS biasinv
-* 20 kohm: a hundred times the 0.34 pF reactance at 2.4 GHz, so the bias costs no q
+* 20 kohm: a hundred times the 0.39 pF reactance at 2.4 GHz, so the bias costs no q
 xr0p s0p off0 VSS sky130_fd_pr__res_high_po w=0.35 l=21
 xr0n s0n off0 VSS sky130_fd_pr__res_high_po w=0.35 l=21
 xr1p s1p off1 VSS sky130_fd_pr__res_high_po w=0.35 l=21

@@ -14,15 +14,12 @@ xcf NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xtail TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=125 l=1 nf=25
 + ad=18.13 as=19.58 pd=132.3 ps=142.9
 
-* enable: en low sinks IBIAS to ground, so tail and detector sink are off
+* enable: en low pulls the filtered gate down, so the tail stops within a few ns while
+* the reference keeps its current and the detector stays biased for its offset reading
 xinvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 5 um: 200 uA with under 50 mV on the reference gate
-xoff IBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
-* pulls the filtered gate down too, so the tail stops within a few ns
 xoffg NBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends mirror

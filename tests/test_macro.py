@@ -1,0 +1,124 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from almo import macro
+
+
+def kit_in(tmp_path, netlist_text="* no cells\n"):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    return macro.Kit(header, netlist, tmp_path / "runs", 1.8, 27.0)
+
+
+# includes
+
+def test_includes_take_listed_cells_from_the_netlist(tmp_path):
+    kit = kit_in(tmp_path, ".subckt varactor TANKP TANKN VCTRL VDD VSS\n.ends varactor\n")
+    lines = kit.includes().splitlines()
+    assert lines[0].endswith("header.spice")
+    assert lines[1].endswith("cells.spice")
+    included = [Path(line.split()[1]).stem for line in lines[2:]]
+    assert "varactor" not in included
+    assert included == [block for block in macro.BLOCKS if block != "varactor"]
+
+
+def test_includes_put_levels_after_leaves(tmp_path):
+    included = [Path(line.split()[1]).stem for line in kit_in(tmp_path).includes().splitlines()[2:]]
+    assert included.index("core") > included.index("pair")
+    assert included.index("almo") > included.index("core")
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(macro.MacroError, match="SIGNOFF_HEADER"):
+        macro.Kit.from_environment()
+
+
+def test_bench_sets_band_bits(tmp_path):
+    text = macro.bench(kit_in(tmp_path), 5, 0.9)
+    assert "vband0 band0src 0 1.8" in text
+    assert "vband1 band1src 0 0.0" in text
+    assert "vband2 band2src 0 1.8" in text
+    with pytest.raises(macro.MacroError):
+        macro.bench(kit_in(tmp_path), 8, 0.9)
+
+
+# waveform helpers
+
+def test_cycle_mean_of_offset_sine():
+    time = np.linspace(0, 10e-9, 20001)
+    values = 0.45 + 0.3 * np.sin(2 * math.pi * 2.4e9 * time)
+    crossings = np.arange(1, 20) / 2.4e9
+    assert macro.cycle_mean(time, values, crossings) == pytest.approx(0.45, abs=1e-5)
+
+
+def test_switch_peak_takes_worst_pair():
+    window = np.ones(4, dtype=bool)
+    record = {f"g{bit}": np.zeros(4) for bit in range(3)}
+    for index in range(6):
+        record[f"sw{index}"] = np.full(4, 0.9)
+    record["sw3"] = np.array([0.9, 1.6, 0.9, 0.2])
+    assert macro.switch_peak(record, window) == pytest.approx(1.6)
+    record["g1"] = np.full(4, -0.5)
+    assert macro.switch_peak(record, window) == pytest.approx(2.1)
+
+
+def test_instance_reads_kit_device():
+    kind, parameters = macro.instance("pair", "xm1")
+    assert kind == "sky130_fd_pr__nfet_01v8"
+    assert "w=200" in parameters and "ad=" in parameters
+    with pytest.raises(macro.MacroError):
+        macro.instance("pair", "xm9")
+
+
+# anode settling
+
+def fake_measure(equilibrium, conductance, runs):
+    def measure(kit, name, code, vctrl, anode_start, enable=True):
+        runs.append(anode_start)
+        run = macro.Run(code, vctrl, anode_start, oscillating=True, frequency=2.4e9, frequency_drift=0.0)
+        # diode-like: steep above the equilibrium, resistor-like below
+        error = equilibrium - anode_start
+        run.anode_current = conductance * error if error < 0 else error / macro.ANODE_RESISTANCE
+        return run
+    return measure
+
+
+@pytest.mark.parametrize("equilibrium", [0.45, 0.6, 0.75])
+def test_settled_finds_zero_current(monkeypatch, tmp_path, equilibrium):
+    runs = []
+    monkeypatch.setattr(macro, "measure", fake_measure(equilibrium, 50e-6, runs))
+    run = macro.settled(kit_in(tmp_path), "case", 0, 0.5)
+    assert abs(run.anode_start - equilibrium) < 2e-3
+    assert len(runs) <= 10
+
+
+def test_settled_fails_when_frequency_drifts(monkeypatch, tmp_path):
+    def drifting(kit, name, code, vctrl, anode_start, enable=True):
+        return macro.Run(code, vctrl, anode_start, oscillating=True, frequency=2.4e9, frequency_drift=5e-3,
+                         anode_current=0.0)
+    monkeypatch.setattr(macro, "measure", drifting)
+    with pytest.raises(macro.MacroError, match="drifts"):
+        macro.settled(kit_in(tmp_path), "case", 0, 0.5)
+
+
+def test_settled_fails_when_anodes_never_settle(monkeypatch, tmp_path):
+    def runaway(kit, name, code, vctrl, anode_start, enable=True):
+        return macro.Run(code, vctrl, anode_start, oscillating=True, frequency=2.4e9, frequency_drift=0.0,
+                         anode_current=1e-6)
+    monkeypatch.setattr(macro, "measure", runaway)
+    with pytest.raises(macro.MacroError, match="not settled"):
+        macro.settled(kit_in(tmp_path), "case", 0, 0.5)
+
+
+def test_settled_passes_a_dead_run_through(monkeypatch, tmp_path):
+    def dead(kit, name, code, vctrl, anode_start, enable=True):
+        return macro.Run(code, vctrl, anode_start, oscillating=False, reason="no oscillation")
+    monkeypatch.setattr(macro, "measure", dead)
+    assert not macro.settled(kit_in(tmp_path), "case", 7, 0.5).oscillating
