@@ -84,12 +84,12 @@ def bench(kit, code, vctrl, enable=True, ibias=200e-6, noise_input=False):
         raise MacroError(f"band code {code} is not 0 to 7")
     bits = [kit.vdd if (code >> bit) & 1 else 0.0 for bit in range(3)]
     enable_level = kit.vdd if enable else 0.0
+    # with no bias current the source is taken away whole, since its 100 kohm alone would feed the mirror
+    source = f"iibias vdd ibias {ibias}\nribias vdd ibias 100k\n" if ibias else ""
     return f"""
 * supply, bias and control
 vdd vdd 0 {kit.vdd}
-iibias vdd ibias {ibias}
-ribias vdd ibias 100k
-cibias vdd ibias 1p
+{source}cibias vdd ibias 1p
 vvctrl vctrlsrc 0 dc {vctrl}{" ac 1" if noise_input else ""}
 rvctrl vctrlsrc vctrl 1k
 ven ensrc 0 {enable_level}

@@ -1,0 +1,134 @@
+Design failures
+===============
+
+Each entry gives what was seen, its cause and the fix. Figures are from schematic runs at the corner named.
+
+Varactor anodes without an operating point
+------------------------------------------
+
+Symptom
+   Every operating point of the varactor stopped on "singular matrix: check node anodep". Gmin and source stepping
+   failed, and the transient operating point that ngspice falls back to read the anodes at 0 V and VB at 0.36 V
+   instead of 0.6 V.
+
+Cause
+   The kit's pd2nw_05v5 subcircuit sets an internal series resistance rs_int of 600e-12 ohm. It makes an internal
+   node joined to the anode by about 1e9 S or more, while the anode's only other DC path is the 200 kohm bias
+   resistor (5e-6 S). The resistor's conductance is lost below the rounding of the diagonal, so the anode has no
+   DC equation.
+
+Fix
+   Each diode instance passes rs_int=0, the value the kit's own esd variant passes. The resistance dropped is below
+   a nanoohm. The diode's perimeter was also given as pj, which the subcircuit ignores; it is now perim.
+
+Frequency measured before the anodes settle
+-------------------------------------------
+
+Symptom
+   At ss_hot_hv with code 0 and VCTRL at 0.5 V, the net current into each anode was -11 uA with the anodes started
+   at VB (0.66 V). The junctions rectify the swing, and the anodes move about 0.2 V with a 3 us time constant, so a
+   16 ns run started from the operating point measures a frequency the tank never keeps.
+
+Cause
+   The frequency runs started from the DC point, as the first plan had it.
+
+Fix
+   Each frequency run now starts with its anodes held at a start voltage, found by a bracketed secant on the net DC
+   current into the anodes, measured over whole cycles of the last 8 ns. A run is accepted when that current would
+   still move the anodes by less than 2 mV, and fails when it does not settle in ten runs or when its frequency
+   drifts by more than 0.1% across the window.
+
+Anode drift read from the wrong quantity
+----------------------------------------
+
+Symptom
+   The first settling loop moved the anodes 0.39 V at code 0 and tt, read code 0 at 2.83 GHz instead of 2.69 GHz at
+   0.5 V, and gave an overlap of 1.8%.
+
+Cause
+   It zeroed the drift of the cycle-averaged anode voltage. The junction's nonlinear charge shifts that average as
+   the envelope settles, with no DC current at all, and the loop cancelled this shift with a false bias current.
+
+Fix
+   The loop zeroes the net DC current instead: the bias resistor's current in, and the junctions' conduction current
+   out. A diode's id in an ngspice transient includes its charge current, so the conduction current is id minus
+   capcur.
+
+Band coverage below the lowest target
+-------------------------------------
+
+Symptom
+   With an LSB of 0.34 pF, four 35 um x 35 um diodes and 11 pF of coupling a side, tt covered 2.10 to 2.93 GHz, and
+   ff_cold_lv reached down only to 2.26 GHz against the specification's 2.16 GHz.
+
+Cause
+   The tank capacitance at code 7 and 0.5 V was 5.76 pF a side against the 6.33 pF of the budget. The top had
+   5% to spare.
+
+Fix
+   The varactor (37.5 um x 37.5 um diodes, 32.2 um x 32.2 um coupling MIM) and the LSB (13.8 um x 13.8 um MIM,
+   switches 40, 80 and 160 um) were both scaled by 1.15, which keeps their ratio and so the overlap. Coverage at
+   tt is now 1.97 to 2.78 GHz.
+
+Detector offset reading above the signal
+----------------------------------------
+
+Symptom
+   With EN low, VPEAK read 1.52 V, above every reading with the tank running (1.09 to 1.34 V at tt), so the
+   one-point trim of the detector had no offset to work from.
+
+Cause
+   EN low sank IBIAS to ground, which also turned off the detector's sink, and the followers then charged the hold
+   capacitor to a threshold below the tank's DC level.
+
+Fix
+   EN low now pulls only the filtered tail gate down. The reference keeps its 200 uA, which flows either way because
+   IBIAS comes from outside, and the detector sink hangs on the reference gate. The detector error after a
+   one-point trim is still 13% to 37%, above the 10% stretch row.
+
+Tank loss read with the tail half on
+------------------------------------
+
+Symptom
+   The .ac of the tank with the tail off gave Rp = 393 ohm and Q = 13 at 2.39 GHz, above the coil's own 302 ohm and
+   Q of 10.
+
+Cause
+   Setting the bias source to zero left its 100 kohm in place, which fed the reference about 8 uA, so the tail
+   carried 200 uA and the pair added negative conductance.
+
+Fix
+   With no bias current the bench removes the source and its resistor whole.
+
+Buffer first stage at L = 0.15 um
+---------------------------------
+
+Symptom
+   The plan's self-biased inverter at L = 0.5 um did not switch at 2.4 GHz with 0.25 V peak on the tank at tt, nor
+   with 0.4 V at ss_cold_lv.
+
+Cause
+   With L = 0.5 um the thresholds add up to about VDD at ss_cold_lv and the gain at 2.4 GHz is too low.
+
+Fix
+   The buffer uses L = 0.15 um throughout. This departs from the plan's budget table, which asks for 0.5 um in the
+   self-biased stage.
+
+Measurement failures
+--------------------
+
+A dead tank still rings down through zero, and the first extractor read it as oscillating. A cycle below 10 mV
+differential peak now counts as no oscillation.
+
+A cut last row of an ngspice wrdata file still parsed. A record must now end with a line end.
+
+ngspice exits 0 after a failed .meas and keeps the old value. Every run's log is scanned for errors, and each deck
+checks the measures it needs.
+
+An .ac wrdata of a complex vector writes two columns under one name. The benches write mag() of the impedance.
+
+ngspice's resource report prints "Stack = 0 bytes.", which is shaped like a figure. The figure reader skips that
+one line.
+
+A .noise run aborts with "ac input not found" when its input source has no AC value. The noise decks give their
+input source "ac 1"; the tank .ac does not, because a second drive would change the impedance read.
