@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all build test signoff check pending clean
+.PHONY: all build test signoff check pending plots clean
 
 all: build
 
@@ -25,6 +25,9 @@ check: test signoff pending
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+plots:
+	$(PYTHON) doc/plot_bands.py build/signoff/almo/spec
 
 clean:
 	rm -rf build

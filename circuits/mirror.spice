@@ -5,9 +5,10 @@
 xref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* gate filter: 20 kohm x 2.5 pF, 50 ns, so the gate settles in about 150 ns at ss
-* and reference noise above 3 MHz stays off the tail
-xrf IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=1 l=60
+* gate filter: 8 kohm with 2.45 pF of MIM and about 1 pF of tail gate, 28 ns, so the tail
+* reaches 97% of its gate voltage within about 100 ns of EN at ss; reference noise above
+* 6 MHz stays off the tail
+xrf IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=1 l=24
 xcf NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * tail: 25 x the reference, 5.0 mA

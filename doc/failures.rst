@@ -100,6 +100,23 @@ Cause
 Fix
    With no bias current the bench removes the source and its resistor whole.
 
+Start-up at the limit
+---------------------
+
+Symptom
+   startup_ns was 245 ns at tt, 300 ns at ss_cold_lv and 304 ns at ss_hot_hv, against the specification's 300 ns.
+   With a 600 ns run ss_hot_hv read 299.9 ns and passed falsely, because its amplitude was still rising 0.36% in
+   the last 50 ns.
+
+Cause
+   The tail gate filter (20 kohm) sees 2.45 pF of MIM and about 1 pF of the tail's own gate, so its time constant
+   was 71 ns at tt and 89 ns at ss_hot_hv. The tail current follows the square of the gate drive, so 90% of the
+   final amplitude needs the gate at about 97% of its final value.
+
+Fix
+   The filter resistor is now 8 kohm (28 ns with the gate), which gives 139 ns at ss_hot_hv. The start-up run is
+   900 ns long and fails when the final peak still moves more than 0.1% over its last 50 ns.
+
 Buffer first stage at L = 0.15 um
 ---------------------------------
 

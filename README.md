@@ -1,0 +1,78 @@
+# ALMO
+
+ALMO is a 2.4 GHz LC VCO hard macro for the local oscillator of a low-power IoT radio on sky130, at 1.8 V (1.62 to 1.98 V) from -40 to 85 C. An NMOS cross-coupled pair drives an external 2 nH differential coil. Fine tuning comes from pd2nw junction varactors, AC-coupled through MIM capacitors and biased through res_high_po, and coarse tuning from a 3-bit binary MIM band bank. A TSPC divide-by-16 gives the PLL feedback clock, an inverter buffer drives the mixer, a source-follower peak detector puts the tank amplitude on a DC pin, and a test-mode frequency counter lets a low-speed tester trim the band code.
+
+This is release 0.1: every analog block as first-cut transistors, simulated as a schematic with junction areas and estimated wire loads. Nothing is drawn yet.
+
+```
+              VDD (coil centre tap)
+                 |
+          +---[ coil 2 nH, Q 10 ]---+            outside the macro
+          |                         |
+ TANKP ---+-------------------------+--- TANKN
+   |  varactors (pd2nw, MIM-coupled, res_high_po bias) <- VCTRL
+   |  band bank (3-bit MIM, NMOS switches)             <- BAND[2:0]
+   |  cross-coupled NMOS pair
+   |  tail mirror <- IBIAS, EN
+   |
+   +-> buffer (AC-coupled self-biased inverters) -> LOP, LON (100 fF each)
+   |        +-> TSPC divide-by-16 -> DIVOUT -> counter (REFCLK, WINDOW, START) -> COUNT, DONE
+   +-> peak detector (source followers) -> VPEAK
+```
+
+## Results
+
+RESULTS
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V, 1.62 to 1.98 V |
+| TANKP, TANKN | analog | coil terminals; the coil centre tap is tied to VDD outside the macro |
+| VCTRL | analog in | control voltage from the PLL loop filter, 0.5 to 1.3 V |
+| IBIAS | analog in | 200 uA into the mirror's diode device |
+| EN | in | 1 starts the oscillator; 0 turns off the tail, the buffer and the divider |
+| BAND[2:0] | in | band code, binary; 0 is the highest band |
+| LOP, LON | out | LO to the mixer, rail to rail |
+| DIVOUT | out | tank frequency / 16 |
+| VPEAK | analog out | DC level that rises with the tank amplitude |
+| TEST_EN, RST_N, REFCLK, WINDOW[7:0], START | in | test-mode counter (rtl/almo_counter.sv) |
+| COUNT[15:0], DONE | out | DIVOUT cycles in the window, and its valid flag |
+
+EN low leaves the 200 uA reference and the detector's 30 uA sink running, so VPEAK with EN low gives the detector's offset.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the build machines. It runs every bench of signoff/almo.toml at the four corners of the specification (tt; ss at -40 C and 1.62 V; ss at 85 C and 1.98 V; ff at -40 C and 1.62 V), with a fixed-seed mismatch run of the start-up bench, and holds each figure to the limits in signoff/almo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. This release ends in SIGNOFF OPEN: everything that fails is listed in signoff/pending with its best figure or the reason it is not built yet.
+
+| Bench | Kind | Figures |
+|---|---|---|
+| bands | command, benches/bands.py | every code at VCTRL 0.5 and 1.3 V with settled anodes, plus a run with EN low: codes_oscillating, f_low_ghz, f_high_ghz, overlap_pct, detector_error_pct, and at code 7 and 0.5 V the pair's gm, the tank's Rp and the loop gain |
+| trim | command, benches/trim.py | trim to 2.40 GHz, then vctrl_v, swing_v, supply_ma and the phase-noise estimate |
+| startup | deck, benches/startup.sp | startup_ns and swing_v from EN rising at code 4 and 0.9 V, with seeded tank noise |
+| divider | deck, benches/divider.sp | ratio of tank to DIVOUT frequency at code 0 and VCTRL = VDD |
+| counter | deck, benches/counter.sp | code_error of the counter RTL in Icarus (d_cosim), clocked by the transistor macro |
+
+Each frequency run starts its varactor anodes where their net DC current is zero, because the anodes rectify the swing and settle with a 3 us time constant, far longer than a 16 ns run. Phase noise is a Leeson estimate from the tank's Rp and Q (an .ac with the tail off), the swing of the trimmed run and each device's gamma from .noise at the operating point, plus the FM term of the anode resistors' noise. It leaves out flicker up-conversion, the diode's series loss and the pair's loss in the tank .ac.
+
+## Use
+
+```
+make check      # pytest, then signoff run on every configuration in signoff/, then the pending list
+make signoff    # build and sign off only
+make plots      # doc/bands.png from the last signoff run
+.ci/run         # installs numpy, scipy, pytest and matplotlib, then make check, in a clean HOME
+```
+
+The tools are ngspice 45, Icarus Verilog 13, `signoff`, and Python 3 with numpy, scipy, pytest and matplotlib. The kit is sky130A under $PDK_ROOT.
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block, almo.spice at the top, coil.spice the bench's coil model |
+| benches/ | ngspice decks and the Python command benches |
+| almo/ | extractors, band arithmetic, trim procedure, phase-noise estimate and the whole-macro runs |
+| rtl/ | the test-mode counter |
+| tests/ | pytest suite; tests/cases/ holds the inputs it writes |
+| doc/ | design review, design failures, CPU table, plots and their generator |
+| signoff/ | the configuration, the locked limits and the pending list |
