@@ -8,15 +8,22 @@ xref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 * gate filter: 8 kohm with 2.45 pF of MIM and about 1 pF of tail gate, 28 ns, so the tail
 * reaches 97% of its gate voltage within about 100 ns of EN at ss; reference noise above
 * 6 MHz stays off the tail
-xrf IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=1 l=24
+xrf filter_in NBIAS VSS sky130_fd_pr__res_high_po w=1 l=24
 xcf NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* enable gate in series with the filter: while EN is low it opens, so the reference keeps
+* its full 200 uA and the detector sink its bias; the pmos half passes the 1.2 V reference
+* gate at 1.62 V, where the nmos alone would not
+xpassn IBIAS EN filter_in VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpassp IBIAS enb filter_in VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail: 25 x the reference, 5.0 mA
 xtail TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=125 l=1 nf=25
 + ad=18.13 as=19.58 pd=132.3 ps=142.9
 
-* enable: en low pulls the filtered gate down, so the tail stops within a few ns while
-* the reference keeps its current and the detector stays biased for its offset reading
+* enable: en low pulls the filtered gate down, so the tail stops within a few ns
 xinvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15

@@ -82,9 +82,11 @@ Cause
    capacitor to a threshold below the tank's DC level.
 
 Fix
-   EN low now pulls only the filtered tail gate down. The reference keeps its 200 uA, which flows either way because
-   IBIAS comes from outside, and the detector sink hangs on the reference gate. The detector error after a
-   one-point trim is still 13% to 37%, above the 10% stretch row.
+   EN low now opens a transmission gate between the reference and the tail gate filter and pulls the filtered gate
+   down. The reference keeps its 200 uA, which flows either way because IBIAS comes from outside, and the detector
+   sink hangs on the reference gate. A first version pulled the filtered gate down through the filter resistor
+   alone, which took 150 uA from the reference and left the detector error at 27% to 60%. The detector error after
+   a one-point trim is now 8% to 25%, still above the 10% stretch row at three corners.
 
 Tank loss read with the tail half on
 ------------------------------------

@@ -1,0 +1,63 @@
+CPU cost
+========
+
+ngspice runs on one thread per process. The cost of a time step was read from ngspice's analysis time and the
+number of points in the run's record, on this machine (8 cores), for the schematic of the whole macro with its
+bench. Wall times are for one run alone unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time points
+     - Wall time
+     - Cost a point
+   * - frequency run, 16 ns at 5 ps (bands, trim)
+     - 3 209
+     - 3.3 s
+     - 1.0 ms
+   * - start-up, 900 ns at 5 ps
+     - 234 004
+     - 160 s
+     - 0.68 ms
+   * - start-up with the step halved
+     - 414 003
+     - 290 s
+     - 0.70 ms
+   * - divider, 66 ns at 5 ps
+     - 13 207
+     - 11 to 14 s
+     - 0.9 ms
+   * - counter, 545 ns with the counter in Icarus
+     -
+     - 92 s
+     -
+
+A bands bench makes 16 settled frequency runs and one with EN low. Each settled run takes two to five frequency runs,
+more where the anodes rectify, so the bench makes 40 to 62 runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs a corner
+     - Wall time a corner
+   * - bands
+     - 40 (tt) to 62 (ss_hot_hv) frequency runs, one .op, one .ac
+     - 2.5 min (tt) to 3.3 min (ss_hot_hv)
+   * - trim
+     - about 12 frequency runs, then .op, .ac and three .noise
+     - 1 min
+   * - startup
+     - one, and 10 mismatch samples at tt
+     - 2.7 min a run, 8.4 min for the samples five at a time
+   * - divider
+     - one
+     - 12 s
+   * - counter
+     - one, tt only
+     - 1.5 min
+
+START-UP-DR3
+
+CI-WALL-TIME
