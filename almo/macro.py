@@ -311,15 +311,24 @@ op
 .endc
 .end
 """)
-    log = ngspice.run(deck, kit.workdir)
+    return echoed(ngspice.run(deck, kit.workdir), "op", values, deck.name)
+
+
+def echoed(log, tag, names, source):
+    """Values a deck echoed as 'tag name value' lines; every name must appear once."""
     found = {}
     for line in log.splitlines():
         fields = line.split()
-        if len(fields) == 3 and fields[0] == "op" and fields[1] in values:
-            found[fields[1]] = float(fields[2])
-    missing = sorted(set(values) - set(found))
+        if len(fields) == 3 and fields[0] == tag and fields[1] in names:
+            if fields[1] in found:
+                raise MacroError(f"{source}: {fields[1]} echoed twice")
+            try:
+                found[fields[1]] = float(fields[2])
+            except ValueError:
+                raise MacroError(f"{source}: {fields[1]} is '{fields[2]}', not a number") from None
+    missing = sorted(set(names) - set(found))
     if missing:
-        raise MacroError(f"{name}: no value for {', '.join(missing)}")
+        raise MacroError(f"{source}: no value for {', '.join(missing)}")
     return found
 
 
@@ -367,11 +376,8 @@ echo "noise density $&density"
 .endc
 .end
 """)
-        log = ngspice.run(deck, kit.workdir)
-        values = [float(line.split()[2]) for line in log.splitlines() if line.startswith("noise density ")]
-        if len(values) != 1:
-            raise MacroError(f"{deck.name}: no noise density in the log")
-        densities.append(values[0] ** 2)
+        found = echoed(ngspice.run(deck, kit.workdir), "noise", ("density",), deck.name)
+        densities.append(found["density"] ** 2)
     return densities
 
 
@@ -420,13 +426,6 @@ echo "device density $&density"
 .endc
 .end
 """)
-    log = ngspice.run(deck, kit.workdir)
-    found = {}
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0] == "device":
-            found[fields[1]] = float(fields[2])
-    if set(found) != {"gm", "density"}:
-        raise MacroError(f"{deck.name}: gm or noise density missing from the log")
+    found = echoed(ngspice.run(deck, kit.workdir), "device", ("gm", "density"), deck.name)
     boltzmann = 1.380649e-23
     return found["density"] ** 2 / (4 * boltzmann * (kit.temp + 273.15) * found["gm"]), found["gm"]

@@ -116,8 +116,10 @@ Cause
    final amplitude needs the gate at about 97% of its final value.
 
 Fix
-   The filter resistor is now 8 kohm (28 ns with the gate), which gives 139 ns at ss_hot_hv. The start-up run is
-   900 ns long and fails when the final peak still moves more than 0.1% over its last 50 ns.
+   The filter resistor is now 6 kohm in series with the enable gate described below, about 25 ns with the tail's
+   gate. The start-up run is 900 ns long and fails when the final peak still moves more than 0.1% over its last
+   50 ns. A first enable gate with a 4 um pmos added several kohm at ss_cold_lv, where its nmos half is off, and
+   start-up there went back to 272 ns; at 16 um it reads 155 ns.
 
 Buffer first stage at L = 0.15 um
 ---------------------------------

@@ -122,3 +122,20 @@ def test_settled_passes_a_dead_run_through(monkeypatch, tmp_path):
         return macro.Run(code, vctrl, anode_start, oscillating=False, reason="no oscillation")
     monkeypatch.setattr(macro, "measure", dead)
     assert not macro.settled(kit_in(tmp_path), "case", 7, 0.5).oscillating
+
+
+# echoed values
+
+def test_echoed_reads_tagged_values():
+    log = "noise density 2.5e-9\nop gm 0.03\nop gm_tail 0.015\n"
+    assert macro.echoed(log, "op", ("gm", "gm_tail"), "deck") == {"gm": 0.03, "gm_tail": 0.015}
+
+
+def test_echoed_fails_on_missing_or_garbled_values():
+    with pytest.raises(macro.MacroError, match="no value for gm_tail"):
+        macro.echoed("op gm 0.03\n", "op", ("gm", "gm_tail"), "deck")
+    # a failed let leaves the variable unset, and ngspice echoes its name
+    with pytest.raises(macro.MacroError, match="not a number"):
+        macro.echoed("op gm $&gm\n", "op", ("gm",), "deck")
+    with pytest.raises(macro.MacroError, match="twice"):
+        macro.echoed("op gm 0.03\nop gm 0.04\n", "op", ("gm",), "deck")
