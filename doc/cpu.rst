@@ -58,6 +58,27 @@ more where the anodes rectify, so the bench makes 40 to 62 runs.
      - one, tt only
      - 1.5 min
 
-START-UP-DR3
+Start-up was run three ways at tt and ss_hot_hv: as committed, with the tank noise source ten times larger, and
+with the maximum step halved to 2.5 ps. Each variant was a copy of the bench's deck as signoff ran it, with that
+one line changed, run with ngspice alone on the schematic.
 
-CI-WALL-TIME
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - startup_ns as committed
+     - noise x10
+     - step halved
+   * - tt
+     - 102.87
+     - 102.82
+     - 102.85
+   * - ss_hot_hv
+     - 122.36
+     - 122.32
+     - 122.34
+
+Start-up is set by the tail bias settling after EN, not by the noise that seeds the oscillation.
+
+``.ci/run`` in a clean clone took 10.5 minutes in all, of which the whole ``signoff run`` took 615 s of wall time
+on 8 cores (about 56 CPU-minutes), within the 30-minute aim.

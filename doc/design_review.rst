@@ -35,7 +35,8 @@ release that will.
      - A start-up kick decays long before the tail bias arrives, so startup_ns would measure round-off.
      - can block startup
      - A persistent seeded trrandom current across the tank, sized to 4kT/Rp.
-     - startup with the source at x1 and x10 and with the step halved; the three values are in doc/cpu.rst.
+     - startup with the source at x1 and x10 and with the step halved, at tt and ss_hot_hv: it moves by less than
+       0.05 ns (doc/cpu.rst).
    * - DR-4
      - DONE timed in the DIVOUT domain never rises with DIVOUT stopped or WINDOW = 0, and a START inside a window
        merges two windows.
@@ -53,12 +54,14 @@ release that will.
      - A pair within 0.35 pF cannot give gm/2 x Rp of 3 at code 7, 0.5 V and ss_hot_hv.
      - degrades margin
      - Pair 150 to 250 um at 0.15 um, at most 0.45 pF a side; gain at least 2 there, 2.5 at tt.
-     - bands prints pair_gm_ms, tank_rp_ohm and loop_gain at code 7 and 0.5 V at every corner.
+     - bands prints pair_gm_ms, tank_rp_ohm and loop_gain at code 7 and 0.5 V at every corner: 2.88 at tt and
+       2.29 at ss_hot_hv.
    * - DR-7
      - 1.0 mA a side is too little for the buffer.
      - minor
      - 1.3 mA a side, tapered chain, edges stated 20% to 80%.
-     - trim prints the supply current and its branches at the trim point.
+     - trim prints the supply current and its branches at the trim point: 7.47 mA at tt, of which 2.12 mA for
+       buffer, divider, detector and bias.
    * - DR-8
      - Anode resistors of 5 to 50 kohm add an FM term that costs the stretch row.
      - minor

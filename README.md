@@ -22,7 +22,30 @@ This is release 0.1: every analog block as first-cut transistors, simulated as a
 
 ## Results
 
-RESULTS
+Every figure below is from one `signoff run signoff/almo.toml` of this release, in a clean clone through `.ci/run`, on the schematic (no layout is extracted yet). Phase noise is a Leeson estimate. The verdict of that run was SIGNOFF OPEN: every binding row that has a bench is met, and the rows whose parts are not built yet are listed in signoff/pending.
+
+| Row | Limit | tt | ss_cold_lv | ss_hot_hv | ff_cold_lv |
+|---|---|---|---|---|---|
+| band codes oscillating (bands) | 8 | 8 | 8 | 8 | 8 |
+| lowest frequency, GHz (bands) | at most 2.16 | 1.966 | 1.927 | 1.845 | 2.121 |
+| highest frequency, GHz (bands) | at least 2.64 | 2.784 | 2.774 | 2.668 | 2.928 |
+| least band overlap, % (bands) | at least 25 | 50.1 | 30.3 | 40.1 | 36.8 |
+| trimmed VCTRL, V (trim) | 0.5 to 1.3 | 1.121 (code 3) | 0.765 (code 2) | 0.803 (code 1) | 0.802 (code 4) |
+| swing at 2.40 GHz, V peak differential (trim) | 0.6 to 1.2 | 0.872 | 0.889 | 0.943 | 0.897 |
+| supply current at 2.40 GHz, mA (trim) | at most 10 at tt | 7.47 | 7.12 | 7.96 | 7.03 |
+| phase noise at 1 MHz, dBc/Hz, Leeson estimate (trim) | at most -105, stretch -112 | -120.1 | -120.8 | -119.2 | -121.0 |
+| start-up, ns (startup, code 4, 0.9 V) | at most 300 | 102.9 | 155.2 | 122.4 | 93.3 |
+| swing with mismatch, V (startup, 10 samples at tt) | 0.6 to 1.2 | 0.750 to 0.766 | | | |
+| tank over DIVOUT frequency (divider, code 0, VCTRL = VDD) | 15.99 to 16.01 | 16.0002 | 16.001 | 16.0002 | 16.0001 |
+| counter code error, counts (counter, tt) | -1 to 1 | -0.61 | | | |
+| detector error after a one-point trim, % (bands) | stretch, at most 10 | 17.3 | 17.9 | 25.3 | 7.8 |
+| loop gain gm/2 x Rp at code 7, 0.5 V (bands) | plan: 2.5 at tt, 2 at ss_hot_hv | 2.88 | 3.09 | 2.29 | 4.74 |
+| anode shift still to come, mV (bands, own row) | at most 2 | 1.96 | 1.94 | 1.91 | 1.98 |
+| peak voltage on an off band switch, V (bands, code 0, own row) | at most 1.95 | 1.60 | 1.53 | 1.68 | 1.53 |
+
+The detector row is a stretch row and is missed at three corners. The model, the counter's logic bench, reset test and flow, the drawn core, the datasheet and the planted faults are not built yet.
+
+![Band ranges at each corner](doc/bands.png)
 
 ## Pins
 
