@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -36,6 +37,15 @@ STEP = 5e-12
 
 class MacroError(Exception):
     pass
+
+
+def command(main, name):
+    """Run a command bench's main; any failure is printed and exits 1, so signoff sees the run fail."""
+    try:
+        main()
+    except Exception as error:
+        print(f"{name} failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 @dataclass
@@ -124,14 +134,19 @@ class Run:
     anode_residual: float = math.nan
     anode_mean: float = math.nan
     vpeak: float = math.nan
+    vpeak_start: float = math.nan
+    vpeak_drift: float = math.nan
     supply: float = math.nan
     tank_current: float = math.nan
     switch_peak: float = math.nan
     reason: str = ""
 
 
-def transient(kit, name, code, vctrl, anode_start, enable=True, stop=SETTLE + MEASURE, step=STEP):
+def transient(kit, name, code, vctrl, anode_start, enable=True, stop=SETTLE + MEASURE, step=STEP,
+               vpeak_start=None):
     """One frequency run from a 0.15 V differential kick with the anodes held at anode_start.
+
+    The detector output starts from the operating point, or from vpeak_start when given.
 
     Returns the columns of the record as numpy arrays.
     """
@@ -158,12 +173,13 @@ def transient(kit, name, code, vctrl, anode_start, enable=True, stop=SETTLE + ME
         saves |= {f"{junction}[{quantity}]" for junction in junctions for quantity in ("id", "capcur")}
 
     lets = "\n".join(f"let {key} = {expression}" for key, expression in vectors.items())
+    held = "" if vpeak_start is None else f" v(vpeak)={vpeak_start}"
     data = kit.workdir / f"{name}.txt"
     deck = kit.workdir / f"{name}.sp"
     deck.write_text(f"""{name}: code {code}, vctrl {vctrl} V
 {kit.includes()}
 {bench(kit, code, vctrl, enable)}
-.ic v(tankp)={kit.vdd + 0.075} v(tankn)={kit.vdd - 0.075} v({ANODES[0]})={anode_start} v({ANODES[1]})={anode_start}
+.ic v(tankp)={kit.vdd + 0.075} v(tankn)={kit.vdd - 0.075} v({ANODES[0]})={anode_start} v({ANODES[1]})={anode_start}{held}
 
 .control
 set wr_singlescale
@@ -183,14 +199,18 @@ wrdata {data} {" ".join(vectors)}
     return record
 
 
-def measure(kit, name, code, vctrl, anode_start, enable=True):
+def measure(kit, name, code, vctrl, anode_start, enable=True, vpeak_start=None):
     """Frequency, amplitude and the anodes' net current of one run, measured over the last 8 ns."""
-    record = transient(kit, name, code, vctrl, anode_start, enable)
+    record = transient(kit, name, code, vctrl, anode_start, enable, vpeak_start=vpeak_start)
     time, vp, vn = record["time"], record["tp"], record["tn"]
     start, stop = SETTLE, SETTLE + MEASURE
+    middle = 0.5 * (start + stop)
     window = (time >= start) & (time <= stop)
     run = Run(code, vctrl, anode_start, oscillating=False)
     run.vpeak = float(np.mean(record["vpk"][window]))
+    run.vpeak_start = float(record["vpk"][0])
+    run.vpeak_drift = float(np.mean(record["vpk"][(time >= middle) & (time <= stop)])
+                            - np.mean(record["vpk"][(time >= start) & (time < middle)]))
     run.supply = float(np.mean(record["idd"][window]))
     run.tank_current = float(np.mean(record["itank"][window]))
     run.switch_peak = switch_peak(record, window)
@@ -202,7 +222,6 @@ def measure(kit, name, code, vctrl, anode_start, enable=True):
     run.oscillating = True
     run.amplitude = waveform.amplitude(time, vp, vn, start, stop)
     run.envelope_drift = waveform.envelope_drift(time, vp, vn, start, stop)
-    middle = 0.5 * (start + stop)
     first = waveform.frequency(time, vp, vn, start, middle)
     second = waveform.frequency(time, vp, vn, middle, stop)
     run.frequency_drift = (second - first) / run.frequency
@@ -232,15 +251,16 @@ def cycle_mean(time, values, crossings):
     return float(trapezoid(np.interp(points, time, values), points)) / (last - first)
 
 
-def settled(kit, name, code, vctrl, tolerance=2e-3, max_runs=10):
+def settled(kit, name, code, vctrl, tolerance=2e-3, max_runs=10, detector=False):
     """Frequency run with the anodes started where their net dc current is zero.
 
     The anodes can rectify part of the swing, and their 3 us time constant is
     far longer than a run, so the start voltage is found by a bracketed secant
     on the net current into the anodes (bias resistor in, junctions out). The
     run is settled when that current would move the anodes by less than
-    tolerance. A run that does not settle, or whose frequency still drifts,
-    raises MacroError.
+    tolerance. A run that does not settle, or whose frequency or amplitude
+    still drifts, raises MacroError. With detector set, the detector output is
+    settled too (settle_detector).
     """
     start = kit.vdd / 3
     runs = []
@@ -276,7 +296,9 @@ def settled(kit, name, code, vctrl, tolerance=2e-3, max_runs=10):
         if abs(remaining) <= tolerance:
             if abs(run.frequency_drift) > 1e-3:
                 raise MacroError(f"{name}: frequency drifts {run.frequency_drift * 100:.3f}% across the window")
-            return run
+            if abs(run.envelope_drift) > 1e-2:
+                raise MacroError(f"{name}: amplitude drifts {run.envelope_drift * 100:.2f}% across the window")
+            return settle_detector(kit, name, run) if detector else run
 
         if below is not None and above is not None:
             low_current = weights["below"] * below.anode_current
@@ -289,21 +311,55 @@ def settled(kit, name, code, vctrl, tolerance=2e-3, max_runs=10):
     raise MacroError(f"{name}: anodes not settled in {max_runs} runs ({history})")
 
 
+def settle_detector(kit, name, run, tolerance=2e-3, max_runs=6):
+    """The settled run again with VPEAK started where it no longer drifts.
+
+    The hold capacitor and the tester pin take longer than a frequency run to
+    follow the crests, so the start voltage of VPEAK is found by a secant on
+    its drift between the two halves of the window, with the anodes held at
+    their settled start. Raises MacroError when the drift stays above
+    tolerance.
+    """
+    points = [(run.vpeak_start, run.vpeak_drift)]
+    latest = run
+    guess = run.vpeak + 2 * run.vpeak_drift
+    for attempt in range(max_runs):
+        if abs(latest.vpeak_drift) <= tolerance:
+            latest.anode_residual = run.anode_residual
+            return latest
+        latest = measure(kit, f"{name}_detector{attempt}", run.code, run.vctrl, run.anode_start, vpeak_start=guess)
+        if not latest.oscillating:
+            raise MacroError(f"{name}: no oscillation with VPEAK started at {guess:.4f} V")
+        points.append((latest.vpeak_start, latest.vpeak_drift))
+        (start_a, drift_a), (start_b, drift_b) = points[-2:]
+        if drift_b == drift_a:
+            break
+        guess = start_b - drift_b * (start_b - start_a) / (drift_b - drift_a)
+    if abs(latest.vpeak_drift) <= tolerance:
+        latest.anode_residual = run.anode_residual
+        return latest
+    history = ", ".join(f"{start:.4f} V: {drift * 1e3:+.1f} mV" for start, drift in points)
+    raise MacroError(f"{name}: VPEAK not settled in {max_runs} runs ({history})")
+
 
 def device(path, kind="nfet_01v8"):
     """ngspice name of the kit transistor inside the instance at path."""
     return f"@m.{path}.msky130_fd_pr__{kind}"
 
 
-def operating_point(kit, name, code, vctrl, values):
-    """DC operating point: values maps a label to an ngspice expression, returns floats."""
+def operating_point(kit, name, code, vctrl, values, enable=True):
+    """DC operating point: values maps a label to an ngspice expression, returns floats.
+
+    An operating point that ngspice could only reach through its transient
+    fallback raises MacroError, because latches are left anywhere by it.
+    """
     kit.prepare()
     deck = kit.workdir / f"{name}.sp"
     prints = "\n".join(f"echo \"op {label} $&{label}\"" for label in values)
     lets = "\n".join(f"let {label} = {expression}" for label, expression in values.items())
     deck.write_text(f"""{name}: operating point, code {code}, vctrl {vctrl} V
 {kit.includes()}
-{bench(kit, code, vctrl)}
+{bench(kit, code, vctrl, enable)}
 .control
 op
 {lets}
@@ -311,7 +367,10 @@ op
 .endc
 .end
 """)
-    return echoed(ngspice.run(deck, kit.workdir), "op", values, deck.name)
+    log = ngspice.run(deck, kit.workdir)
+    if re.search(r"transient op started", log, re.IGNORECASE):
+        raise MacroError(f"{deck.name}: no operating point without the transient fallback")
+    return echoed(log, "op", values, deck.name)
 
 
 def echoed(log, tag, names, source):

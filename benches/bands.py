@@ -18,11 +18,11 @@ TARGET = 2.40e9
 def main():
     kit = macro.Kit.from_environment()
 
-    # frequency runs with settled anodes
+    # frequency runs with settled anodes and detector
     runs = {}
     for code in CODES:
         for vctrl in ENDS:
-            run = macro.settled(kit, f"code{code}_{vctrl:.1f}v", code, vctrl)
+            run = macro.settled(kit, f"code{code}_{vctrl:.1f}v", code, vctrl, detector=True)
             runs[code, vctrl] = run
             if run.oscillating:
                 print(f"code {code} at {vctrl:.1f} V: {run.frequency / 1e9:.4f} GHz, {run.amplitude:.3f} V peak, "
@@ -31,11 +31,12 @@ def main():
             else:
                 print(f"code {code} at {vctrl:.1f} V: no oscillation ({run.reason})")
 
-    # detector offset with the macro off
+    # detector offset with the macro off, from the operating point, since a kicked tank would charge the hold
     off = macro.measure(kit, "enable_low", 7, 0.9, kit.vdd / 3, enable=False)
     if off.oscillating:
         raise macro.MacroError(f"the tank oscillates with EN low ({off.frequency / 1e9:.4f} GHz)")
-    print(f"EN low: vpeak {off.vpeak:.3f} V, {off.supply * 1e6:.1f} uA")
+    offset = macro.operating_point(kit, "op_enable_low", 7, 0.9, {"vpeak": "v(vpeak)"}, enable=False)["vpeak"]
+    print(f"EN low: vpeak {offset:.3f} V, {off.supply * 1e6:.1f} uA")
 
     # loop gain at the lowest band, where the tank loss is highest
     pair = macro.device("xalmo.xcore.xpair.xm1")
@@ -64,7 +65,7 @@ def main():
         # one-point detector trim at the run nearest the LO frequency
         order = [runs[code, vctrl] for code in CODES for vctrl in ENDS]
         nearest = min(range(len(order)), key=lambda index: abs(order[index].frequency - TARGET))
-        error = bands.detector_error_pct(off.vpeak, [run.vpeak for run in order],
+        error = bands.detector_error_pct(offset, [run.vpeak for run in order],
                                          [run.amplitude for run in order], nearest)
         print(f"detector_error_pct = {error:.4g}")
     else:
@@ -72,8 +73,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"bands failed: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    macro.command(main, "bands")

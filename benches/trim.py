@@ -75,8 +75,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"trim failed: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    macro.command(main, "trim")

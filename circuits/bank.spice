@@ -26,8 +26,8 @@ xc2n4 TANKN s2n sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
 xs2 s2p BAND2 s2n VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16
 + ad=23.2 as=26.1 pd=169.28 ps=190.44
 
-* switch-node bias: 0 V when on, vdd/2 when off, so a 0.55 V tank swing
-* keeps drain to gate under 1.5 V at 1.98 V
+* switch-node bias: 0 V when on, vdd/2 when off, so at 1.98 V the top band's
+* swing takes an off switch to about 1.7 V from drain to gate, under its 1.95 V
 xb0 BAND0 off0 VDD VMID VSS biasinv
 xb1 BAND1 off1 VDD VMID VSS biasinv
 xb2 BAND2 off2 VDD VMID VSS biasinv

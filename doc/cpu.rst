@@ -3,7 +3,8 @@ CPU cost
 
 ngspice runs on one thread per process. The cost of a time step was read from ngspice's analysis time and the
 number of points in the run's record, on this machine (8 cores), for the schematic of the whole macro with its
-bench. Wall times are for one run alone unless stated.
+bench. Wall times are for one run alone unless stated. The costs a point were read before the last change to the
+tail filter, which added two transistors to the macro's 81.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +35,8 @@ bench. Wall times are for one run alone unless stated.
      -
 
 A bands bench makes 16 settled frequency runs and one with EN low. Each settled run takes two to five frequency runs,
-more where the anodes rectify, so the bench makes 40 to 62 runs.
+more where the anodes rectify, and one to three more to settle the detector output, so the bench makes 69 (tt) to
+90 (ss_hot_hv) runs.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +45,8 @@ more where the anodes rectify, so the bench makes 40 to 62 runs.
      - Runs a corner
      - Wall time a corner
    * - bands
-     - 40 (tt) to 62 (ss_hot_hv) frequency runs, one .op, one .ac
-     - 2.5 min (tt) to 3.3 min (ss_hot_hv)
+     - 69 (tt) to 90 (ss_hot_hv) frequency runs, two .op, one .ac
+     - about 4.8 min at ss_hot_hv, the four corners side by side
    * - trim
      - about 12 frequency runs, then .op, .ac and three .noise
      - 1 min

@@ -86,7 +86,25 @@ Fix
    down. The reference keeps its 200 uA, which flows either way because IBIAS comes from outside, and the detector
    sink hangs on the reference gate. A first version pulled the filtered gate down through the filter resistor
    alone, which took 150 uA from the reference and left the detector error at 27% to 60%. The detector error after
-   a one-point trim is now 8% to 25%, still above the 10% stretch row at three corners.
+   a one-point trim is now 9.5% to 28.9% (with the detector settled, see below), above the 10% stretch row at
+   three corners.
+
+Detector read before it settles
+-------------------------------
+
+Symptom
+   In the 16 ns frequency runs VPEAK still rose by up to 28 mV between the two halves of the measuring window (code
+   0, 1.3 V, ss_hot_hv), so the detector error was computed from readings that had not settled.
+
+Cause
+   The hold capacitor and the 2 pF tester pin follow the crests more slowly than a frequency run lasts.
+
+Fix
+   The bands bench now starts VPEAK, in a further run with the anodes at their settled start, where its drift across
+   the window is below 2 mV, found by a secant. The EN-low reading is taken from the operating point,
+   because a check on the first version showed the kicked tank charging the hold and VPEAK still falling 8 to
+   13 mV across the window. Every frequency run also fails when its amplitude changes by more than 1% across the
+   window.
 
 Tank loss read with the tail half on
 ------------------------------------

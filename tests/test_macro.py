@@ -139,3 +139,48 @@ def test_echoed_fails_on_missing_or_garbled_values():
         macro.echoed("op gm $&gm\n", "op", ("gm",), "deck")
     with pytest.raises(macro.MacroError, match="twice"):
         macro.echoed("op gm 0.03\nop gm 0.04\n", "op", ("gm",), "deck")
+
+
+# detector settling
+
+def fake_detector(equilibrium, runs):
+    def measure(kit, name, code, vctrl, anode_start, enable=True, vpeak_start=None):
+        runs.append(vpeak_start)
+        start = 1.0 if vpeak_start is None else vpeak_start
+        run = macro.Run(code, vctrl, anode_start, oscillating=True, frequency=2.4e9)
+        run.vpeak_start = start
+        run.vpeak_drift = 0.05 * (equilibrium - start)
+        run.vpeak = start + run.vpeak_drift
+        return run
+    return measure
+
+
+def test_settle_detector_finds_zero_drift(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(macro, "measure", fake_detector(1.3, runs))
+    first = macro.measure(kit_in(tmp_path), "case", 0, 1.3, 0.6)
+    first.anode_residual = 1e-3
+    run = macro.settle_detector(kit_in(tmp_path), "case", first)
+    assert abs(run.vpeak_drift) <= 2e-3
+    assert run.anode_residual == 1e-3
+    assert len(runs) <= 7
+
+
+def test_settle_detector_fails_when_vpeak_never_settles(monkeypatch, tmp_path):
+    def runaway(kit, name, code, vctrl, anode_start, enable=True, vpeak_start=None):
+        run = macro.Run(code, vctrl, anode_start, oscillating=True, frequency=2.4e9)
+        run.vpeak_start, run.vpeak, run.vpeak_drift = (vpeak_start or 1.0), 1.3, 0.01
+        return run
+    monkeypatch.setattr(macro, "measure", runaway)
+    first = runaway(None, "case", 0, 1.3, 0.6)
+    with pytest.raises(macro.MacroError, match="VPEAK not settled"):
+        macro.settle_detector(kit_in(tmp_path), "case", first)
+
+
+def test_settled_fails_when_amplitude_drifts(monkeypatch, tmp_path):
+    def growing(kit, name, code, vctrl, anode_start, enable=True, vpeak_start=None):
+        return macro.Run(code, vctrl, anode_start, oscillating=True, frequency=2.4e9, frequency_drift=0.0,
+                         envelope_drift=0.05, anode_current=0.0)
+    monkeypatch.setattr(macro, "measure", growing)
+    with pytest.raises(macro.MacroError, match="amplitude drifts"):
+        macro.settled(kit_in(tmp_path), "case", 0, 0.5)

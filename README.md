@@ -38,7 +38,7 @@ Every figure below is from one `signoff run signoff/almo.toml` of this release, 
 | swing with mismatch, V (startup, 10 samples at tt) | 0.6 to 1.2 | 0.750 to 0.766 | | | |
 | tank over DIVOUT frequency (divider, code 0, VCTRL = VDD) | 15.99 to 16.01 | 16.0002 | 16.001 | 16.0002 | 16.0001 |
 | counter code error, counts (counter, tt) | -1 to 1 | -0.61 | | | |
-| detector error after a one-point trim, % (bands) | stretch, at most 10 | 17.3 | 17.9 | 25.3 | 7.8 |
+| detector error after a one-point trim, % (bands) | stretch, at most 10 | 18.2 | 19.3 | 28.9 | 9.5 |
 | loop gain gm/2 x Rp at code 7, 0.5 V (bands) | plan: 2.5 at tt, 2 at ss_hot_hv | 2.88 | 3.09 | 2.29 | 4.74 |
 | anode shift still to come, mV (bands, own row) | at most 2 | 1.96 | 1.94 | 1.91 | 1.98 |
 | peak voltage on an off band switch, V (bands, code 0, own row) | at most 1.95 | 1.60 | 1.53 | 1.68 | 1.53 |
