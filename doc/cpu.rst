@@ -82,5 +82,5 @@ one line changed, run with ngspice alone on the schematic.
 
 Start-up is set by the tail bias settling after EN, not by the noise that seeds the oscillation.
 
-``.ci/run`` in a clean clone took 10.5 minutes in all, of which the whole ``signoff run`` took 615 s of wall time
-on 8 cores (about 56 CPU-minutes), within the 30-minute aim.
+``.ci/run`` in a clean clone took 10.8 minutes in all, of which the whole ``signoff run`` took 636 s of wall time
+on 8 cores (about 71 CPU-minutes), within the 30-minute aim.
