@@ -1,11 +1,23 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all build test signoff check pending plots clean
+MAGIC ?= magic
+LEAVES = pair mirror varactor bank
+
+.PHONY: all build layout test signoff check pending plots clean
 
 all: build
 
-build: build/rtl/almo_counter.vvp
+build: build/rtl/almo_counter.vvp layout
+
+layout: $(LEAVES:%=build/layout/%.gds)
+
+# each script draws one leaf in build/layout, from the kit's device generators
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
 
 build/rtl/almo_counter.vvp: rtl/almo_counter.sv
 	mkdir -p build/rtl

@@ -25,10 +25,9 @@ set ngbehavior=hsa
 """
 
 ANODES = ("xalmo.xcore.xvaractor.anodep", "xalmo.xcore.xvaractor.anoden")
+WELLS = ("xalmo.xcore.wellp", "xalmo.xcore.welln")
+BIAS_NODE = "xalmo.xcore.xvaractor.vb"
 SWITCH_NODES = [f"xalmo.xcore.xbank.s{bit}{side}" for bit in range(3) for side in "pn"]
-
-# anode bias resistor
-ANODE_RESISTANCE = 200e3
 
 SETTLE = 8e-9
 MEASURE = 8e-9
@@ -56,6 +55,8 @@ class Kit:
     workdir: Path
     vdd: float
     temp: float
+    anode_resistance: float = math.nan
+    junction: tuple = ()
 
     @classmethod
     def from_environment(cls):
@@ -71,10 +72,14 @@ class Kit:
                 raise MacroError(f"{path}: no such file or folder")
         return kit
 
-    def includes(self):
-        """Include lines: the header, the cells the netlist holds, then the rest from circuits/."""
-        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", self.netlist.read_text(), re.IGNORECASE | re.MULTILINE))
-        lines = [f".include {self.header}", f".include {self.netlist}"]
+    def includes(self, schematic=False):
+        """Include lines: the header, the cells the netlist holds, then the rest from circuits/.
+
+        With schematic set, every block comes from circuits/, so device names hold for @m reads.
+        """
+        defined = set() if schematic else set(
+            re.findall(r"^\s*\.subckt\s+(\S+)", self.netlist.read_text(), re.IGNORECASE | re.MULTILINE))
+        lines = [f".include {self.header}"] if schematic else [f".include {self.header}", f".include {self.netlist}"]
         for block in BLOCKS:
             if block not in defined:
                 path = ROOT / "circuits" / f"{block}.spice"
@@ -160,17 +165,13 @@ def transient(kit, name, code, vctrl, anode_start, enable=True, stop=SETTLE + ME
         vectors[f"sw{index}"] = f"v({node})"
         saves.add(f"v({node})")
 
-    # net dc current into each anode
-    for side in "pn":
-        resistor = f"@r.xalmo.xcore.xvaractor.xra{side}.rhead[i]"
-        junctions = [f"@d.xalmo.xcore.xvaractor.xd{side}{index}.dsky130_fd_pr__diode_pd2nw_05v5"
-                     for index in range(1, 5)]
-        vectors[f"a{side}"] = f"v(xalmo.xcore.xvaractor.anode{side})"
-        # a diode's id includes its charge current in a transient, so take capcur off
-        vectors[f"i{side}"] = f"-{resistor} - " + " - ".join(f"({junction}[id] - {junction}[capcur])"
-                                                              for junction in junctions)
-        saves |= {f"v(xalmo.xcore.xvaractor.anode{side})", resistor}
-        saves |= {f"{junction}[{quantity}]" for junction in junctions for quantity in ("id", "capcur")}
+    # anodes, their bias and the well side of each junction
+    vectors["vb"] = f"v({BIAS_NODE})"
+    saves.add(f"v({BIAS_NODE})")
+    for side, anode, well in zip("pn", ANODES, WELLS):
+        vectors[f"a{side}"] = f"v({anode})"
+        vectors[f"w{side}"] = f"v({well})"
+        saves |= {f"v({anode})", f"v({well})"}
 
     lets = "\n".join(f"let {key} = {expression}" for key, expression in vectors.items())
     held = "" if vpeak_start is None else f" v(vpeak)={vpeak_start}"
@@ -227,8 +228,28 @@ def measure(kit, name, code, vctrl, anode_start, enable=True, vpeak_start=None):
     run.frequency_drift = (second - first) / run.frequency
     crossings = waveform.crossings(time, vp, vn, start, stop)
     run.anode_mean = 0.5 * (cycle_mean(time, record["ap"], crossings) + cycle_mean(time, record["an"], crossings))
-    run.anode_current = 0.5 * (cycle_mean(time, record["ip"], crossings) + cycle_mean(time, record["in"], crossings))
+    run.anode_current = 0.5 * sum(anode_current(time, record["vb"], record[f"a{side}"], record[f"w{side}"],
+                                                crossings, kit) for side in "pn")
     return run
+
+
+def anode_current(time, bias, anode, well, crossings, kit):
+    """Net dc current into one anode over whole cycles: bias resistor in, junction conduction out.
+
+    Conduction is the junction's static current at each instant of its
+    voltage, from the kit diode's dc curve at the corner. The junction's
+    charge current is left out by construction, and only nets are read, so
+    the same holds on an extracted varactor.
+    """
+    if not kit.anode_resistance > 0 or not kit.junction:
+        raise MacroError("anode resistor and junction curve not measured at this corner")
+    volts, amps = kit.junction
+    junction = anode - well
+    if junction.min() < volts[0] or junction.max() > volts[-1]:
+        raise MacroError(f"junction voltage {junction.min():.3f} to {junction.max():.3f} V leaves the curve "
+                         f"from {volts[0]} to {volts[-1]} V")
+    resistor = (cycle_mean(time, bias, crossings) - cycle_mean(time, anode, crossings)) / kit.anode_resistance
+    return resistor - cycle_mean(time, np.interp(junction, volts, amps), crossings)
 
 
 def switch_peak(record, window):
@@ -262,6 +283,10 @@ def settled(kit, name, code, vctrl, tolerance=2e-3, max_runs=10, detector=False)
     still drifts, raises MacroError. With detector set, the detector output is
     settled too (settle_detector).
     """
+    if not kit.anode_resistance > 0:
+        kit.anode_resistance = anode_resistance(kit)
+    if not kit.junction:
+        kit.junction = junction_curve(kit)
     start = kit.vdd / 3
     runs = []
     below = above = None
@@ -288,10 +313,10 @@ def settled(kit, name, code, vctrl, tolerance=2e-3, max_runs=10, detector=False)
 
         # below the balance only the resistor pulls, so 200 kohm bounds the shift still to come; above
         # it the junctions conduct harder than the secant across the bracket says
-        slope = -1 / ANODE_RESISTANCE
+        slope = -1 / kit.anode_resistance
         if below is not None and above is not None:
             slope = min(slope, (above.anode_current - below.anode_current) / (above.anode_start - below.anode_start))
-        remaining = run.anode_current * ANODE_RESISTANCE if run.anode_current > 0 else -run.anode_current / slope
+        remaining = run.anode_current * kit.anode_resistance if run.anode_current > 0 else -run.anode_current / slope
         run.anode_residual = remaining
         if abs(remaining) <= tolerance:
             if abs(run.frequency_drift) > 1e-3:
@@ -342,23 +367,86 @@ def settle_detector(kit, name, run, tolerance=2e-3, max_runs=6):
     raise MacroError(f"{name}: VPEAK not settled in {max_runs} runs ({history})")
 
 
+def anode_resistance(kit, name="anode_resistor"):
+    """Resistance of the varactor's anode bias resistor at the corner, from its schematic size.
+
+    The resistor is held between 0.6 V and 0.5 V, near the anode's own bias,
+    and its body at 0 V; the value comes from the current in the bench source.
+    """
+    kind, parameters = instance("varactor", "xrap")
+    kit.prepare()
+    deck = kit.workdir / f"{name}.sp"
+    deck.write_text(f"""{name}: varactor anode resistor alone, schematic size
+{kit.includes(schematic=True)}
+vhigh high 0 0.6
+vlow low 0 0.5
+xresistor high low 0 {kind} {parameters}
+.control
+op
+let resistance = 0.1 / -i(vhigh)
+echo "resistor value $&resistance"
+.endc
+.end
+""")
+    value = echoed(ngspice.run(deck, kit.workdir), "resistor", ("value",), deck.name)["value"]
+    if not 1e3 < value < 1e8:
+        raise MacroError(f"{deck.name}: anode resistor reads {value} ohm")
+    return value
+
+
+def junction_curve(kit, name="junction", low=-2.6, high=1.0, step=1e-3):
+    """Static current against voltage of one side's varactor junction at the corner, schematic size.
+
+    Returns (volts, amps) on a 1 mV grid, fine enough for linear reads of
+    the exponential.
+    """
+    kind, parameters = instance("varactor", "xdp")
+    kit.prepare()
+    deck = kit.workdir / f"{name}.sp"
+    data = kit.workdir / f"{name}.txt"
+    deck.write_text(f"""{name}: varactor junction of one side alone, schematic size
+{kit.includes(schematic=True)}
+vjunction anode 0 0
+xjunction anode 0 {kind} {parameters}
+.control
+set wr_singlescale
+set wr_vecnames
+dc vjunction {low} {high} {step}
+let current = -i(vjunction)
+wrdata {data} current
+.endc
+.end
+""")
+    if data.exists():
+        data.unlink()
+    ngspice.run(deck, kit.workdir)
+    record = waveform.read_wrdata(data, ["current"])
+    volts = record[next(key for key in record if key != "current")]
+    amps = record["current"]
+    if volts.size < 100 or np.any(np.diff(volts) <= 0) or not amps[-1] > 1e-6 > abs(amps[0]):
+        raise MacroError(f"{deck.name}: the junction curve is not a diode's")
+    return volts, amps
+
+
 def device(path, kind="nfet_01v8"):
     """ngspice name of the kit transistor inside the instance at path."""
     return f"@m.{path}.msky130_fd_pr__{kind}"
 
 
-def operating_point(kit, name, code, vctrl, values, enable=True):
+def operating_point(kit, name, code, vctrl, values, enable=True, schematic=False):
     """DC operating point: values maps a label to an ngspice expression, returns floats.
 
-    An operating point that ngspice could only reach through its transient
-    fallback raises MacroError, because latches are left anywhere by it.
+    Device quantities (@m...[gm]) need schematic set, since extraction
+    renumbers devices. An operating point that ngspice could only reach
+    through its transient fallback raises MacroError, because latches are
+    left anywhere by it.
     """
     kit.prepare()
     deck = kit.workdir / f"{name}.sp"
     prints = "\n".join(f"echo \"op {label} $&{label}\"" for label in values)
     lets = "\n".join(f"let {label} = {expression}" for label, expression in values.items())
-    deck.write_text(f"""{name}: operating point, code {code}, vctrl {vctrl} V
-{kit.includes()}
+    deck.write_text(f"""{name}: operating point, code {code}, vctrl {vctrl} V{", schematic" if schematic else ""}
+{kit.includes(schematic)}
 {bench(kit, code, vctrl, enable)}
 .control
 op
@@ -440,17 +528,21 @@ echo "noise density $&density"
     return densities
 
 
-def instance(block, name):
-    """Kit device and parameters of one instance in circuits/block.spice."""
-    path = ROOT / "circuits" / f"{block}.spice"
-    lines = path.read_text().splitlines()
+def joined_lines(block):
+    """Lines of circuits/block.spice with continuation lines joined."""
     joined = []
-    for line in lines:
+    for line in (ROOT / "circuits" / f"{block}.spice").read_text().splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
-    for line in joined:
+    return joined
+
+
+def instance(block, name):
+    """Kit device and parameters of one instance in circuits/block.spice."""
+    path = ROOT / "circuits" / f"{block}.spice"
+    for line in joined_lines(block):
         fields = line.split()
         if fields and fields[0].lower() == name:
             kind = next(field for field in fields if field.startswith("sky130_fd_pr__"))
@@ -466,7 +558,7 @@ def drain_gamma(kit, name, block, device_name, gate, drain, source):
     deck = kit.workdir / f"{name}.sp"
     inner = device("xdevice", kind.replace("sky130_fd_pr__", ""))
     deck.write_text(f"""{name}: drain noise of {block} {device_name}
-{kit.includes()}
+{kit.includes(schematic=True)}
 vgate gate 0 dc {gate} ac 1
 vdrain drainsrc 0 {drain}
 vsense drainsrc drain 0

@@ -40,10 +40,11 @@ def main():
 
     # loop gain at the lowest band, where the tank loss is highest
     pair = macro.device("xalmo.xcore.xpair.xm1")
-    point = macro.operating_point(kit, "op_code7", 7, 0.5, {"gm": f"{pair}[gm]", "current": f"{pair}[id]"})
+    point = macro.operating_point(kit, "op_code7", 7, 0.5, {"gm": f"{pair}[gm]", "current": f"{pair}[id]"},
+                                  schematic=True)
     f_tank, rp, q = macro.tank_impedance(kit, "tank_code7", 7, 0.5)
-    print(f"code 7 at 0.5 V: pair gm {point['gm'] * 1e3:.2f} mS at {point['current'] * 1e3:.3f} mA a side, "
-          f"tank {f_tank / 1e9:.4f} GHz, Rp {rp:.1f} ohm, Q {q:.2f}")
+    print(f"code 7 at 0.5 V: pair gm {point['gm'] * 1e3:.2f} mS at {point['current'] * 1e3:.3f} mA a side "
+          f"(schematic operating point), tank {f_tank / 1e9:.4f} GHz, Rp {rp:.1f} ohm, Q {q:.2f}")
 
     # figures
     working = [code for code in CODES if runs[code, ENDS[0]].oscillating and runs[code, ENDS[1]].oscillating]

@@ -43,11 +43,11 @@ def main():
     tail = macro.device("xalmo.xcore.xmirror.xtail")
     point = macro.operating_point(kit, "op_trim", result.code, result.vctrl, {
         "gm_pair": f"{pair}[gm]", "id_pair": f"{pair}[id]", "gm_tail": f"{tail}[gm]", "id_tail": f"{tail}[id]",
-        "gate": "v(tankp)", "tail": "v(xalmo.xcore.tail)", "nbias": "v(xalmo.nbias)"})
+        "gate": "v(tankp)", "tail": "v(xalmo.xcore.tail)", "nbias": "v(xalmo.nbias)"}, schematic=True)
     print(f"supply {run.supply * 1e3:.3f} mA while oscillating: tank and tail {run.tank_current * 1e3:.3f} mA, "
           f"reference 0.200 mA, buffer, divider, detector and bias {(run.supply - run.tank_current - 200e-6) * 1e3:.3f} mA")
-    print(f"operating point: tail {point['id_tail'] * 1e3:.3f} mA, pair gm {point['gm_pair'] * 1e3:.2f} mS a side, "
-          f"tail gm {point['gm_tail'] * 1e3:.2f} mS")
+    print(f"schematic operating point: tail {point['id_tail'] * 1e3:.3f} mA, pair gm {point['gm_pair'] * 1e3:.2f} mS "
+          f"a side, tail gm {point['gm_tail'] * 1e3:.2f} mS")
 
     # phase noise, Leeson estimate
     f_tank, rp, q = macro.tank_impedance(kit, "tank_trim", result.code, result.vctrl)

@@ -171,3 +171,22 @@ one line.
 
 A .noise run aborts with "ac input not found" when its input source has no AC value. The noise decks give their
 input source "ac 1"; the tank .ac does not, because a second drive would change the impedance read.
+
+Anode current read from the well pin
+------------------------------------
+
+Symptom
+   With the anode current taken from net voltages and the well pin's current (the estimated well resistor), the
+   anodes settled 0.3 V below VB at tt, code 0 and 0.5 V, and still above VB at code 7 and 1.3 V, where the
+   junction never conducts.
+
+Cause
+   The kit's pd2nw model in an ngspice transient carries a rectified current that depends on the time step: a
+   lone junction at 0.7 V reverse bias, driven with 0.5 V at 2.4 GHz through 12.6 pF, drew 0.3 uA at a 5 ps step
+   and 15 uA at 1 ps, against picoamperes of real leakage. Any reading of the well current or of the anode's charge drift sees it.
+
+Fix
+   Conduction is now the junction's static current at each instant of its voltage, read from a dc curve of the
+   kit diode at the corner with the schematic's area and perimeter, and the resistor current is the bias-to-anode
+   voltage over the resistor's value at the corner. Only nets are read in the macro, so the same code runs on the
+   extracted varactor.

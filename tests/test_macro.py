@@ -12,7 +12,8 @@ def kit_in(tmp_path, netlist_text="* no cells\n"):
     header.write_text("* header\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(netlist_text)
-    return macro.Kit(header, netlist, tmp_path / "runs", 1.8, 27.0)
+    return macro.Kit(header, netlist, tmp_path / "runs", 1.8, 27.0, anode_resistance=200e3,
+                     junction=(np.array([-2.0, 1.0]), np.array([0.0, 0.0])))
 
 
 # includes
@@ -72,9 +73,59 @@ def test_switch_peak_takes_worst_pair():
 def test_instance_reads_kit_device():
     kind, parameters = macro.instance("pair", "xm1")
     assert kind == "sky130_fd_pr__nfet_01v8"
-    assert "w=200" in parameters and "ad=" in parameters
+    assert "w=170" in parameters and "ad=" in parameters
     with pytest.raises(macro.MacroError):
         macro.instance("pair", "xm9")
+
+
+# anode current from nets
+
+def junction_kit(tmp_path, conductance):
+    kit = kit_in(tmp_path)
+    kit.junction = (np.linspace(-2.0, 1.0, 3001), conductance * np.linspace(-2.0, 1.0, 3001))
+    return kit
+
+
+def anode_case(offset, swing=0.3, cycles=19, points=4000):
+    time = np.linspace(0, cycles / 2.4e9, points)
+    phase = 2 * math.pi * 2.4e9 * time
+    crossings = np.arange(1, cycles) / 2.4e9
+    return time, offset + swing * np.sin(phase), crossings
+
+
+def test_anode_current_balances_resistor_and_junction(tmp_path):
+    time, anode, crossings = anode_case(0.5)
+    bias = np.full_like(time, 0.6)
+    well = np.full_like(time, 0.9)
+    kit = junction_kit(tmp_path, 1e-6)
+    # resistor 0.1 V / 200 kohm in, junction -0.4 V x 1 uS out
+    expected = 0.1 / 200e3 - 1e-6 * -0.4
+    assert macro.anode_current(time, bias, anode, well, crossings, kit) == pytest.approx(expected, rel=1e-3)
+
+
+def test_anode_current_sign_follows_the_bias(tmp_path):
+    time, anode, crossings = anode_case(0.7)
+    well = np.full_like(time, 0.7)
+    kit = junction_kit(tmp_path, 0.0)
+    low = macro.anode_current(time, np.full_like(time, 0.6), anode, well, crossings, kit)
+    high = macro.anode_current(time, np.full_like(time, 0.8), anode, well, crossings, kit)
+    assert low == pytest.approx(-0.1 / 200e3, rel=1e-3)
+    assert high == pytest.approx(0.1 / 200e3, rel=1e-3)
+
+
+def test_anode_current_needs_the_corner_measured(tmp_path):
+    time, anode, crossings = anode_case(0.5)
+    kit = kit_in(tmp_path)
+    kit.junction = ()
+    with pytest.raises(macro.MacroError, match="not measured"):
+        macro.anode_current(time, anode, anode, anode, crossings, kit)
+
+
+def test_anode_current_fails_off_the_curve(tmp_path):
+    time, anode, crossings = anode_case(0.5, swing=3.0)
+    kit = junction_kit(tmp_path, 1e-6)
+    with pytest.raises(macro.MacroError, match="leaves the curve"):
+        macro.anode_current(time, anode, anode, np.zeros_like(time), crossings, kit)
 
 
 # anode settling
@@ -85,7 +136,7 @@ def fake_measure(equilibrium, conductance, runs):
         run = macro.Run(code, vctrl, anode_start, oscillating=True, frequency=2.4e9, frequency_drift=0.0)
         # diode-like: steep above the equilibrium, resistor-like below
         error = equilibrium - anode_start
-        run.anode_current = conductance * error if error < 0 else error / macro.ANODE_RESISTANCE
+        run.anode_current = conductance * error if error < 0 else error / kit.anode_resistance
         return run
     return measure
 
