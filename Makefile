@@ -4,13 +4,13 @@ SIGNOFF ?= signoff
 MAGIC ?= magic
 LEAVES = pair mirror varactor bank
 
-.PHONY: all build layout test signoff check pending plots clean
+.PHONY: all build layout test signoff crossings check pending plots clean
 
 all: build
 
 build: build/rtl/almo_counter.vvp layout
 
-layout: $(LEAVES:%=build/layout/%.gds)
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/varactor.spice
 
 # each script draws one leaf in build/layout, from the kit's device generators
 build/layout/%.gds: layout/%.tcl
@@ -19,6 +19,11 @@ build/layout/%.gds: layout/%.tcl
 		$(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
 
+# the varactor is signed off on magic's netlist with rs_int=0 on each diode
+build/layout/varactor.spice: build/layout/varactor.gds layout/varactor_netlist.py circuits/varactor.spice
+	$(SIGNOFF) extract -D netlist= signoff/varactor.toml varactor
+	$(PYTHON) layout/varactor_netlist.py
+
 build/rtl/almo_counter.vvp: rtl/almo_counter.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
@@ -26,11 +31,27 @@ build/rtl/almo_counter.vvp: rtl/almo_counter.sv
 test: build
 	$(PYTHON) -m pytest -q
 
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration side by side, each with its own log, printed whole as it ends
 signoff: build
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@mkdir -p build/logs; jobs=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "$(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		$(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	status=0; \
+	for job in $$jobs; do \
+		wait $${job%%:*} || status=1; \
+		echo "== signoff run signoff/$${job#*:}.toml"; \
+		cat build/logs/$${job#*:}.log; \
+	done; \
+	exit $$status
+
+# once, outside CI: the crossings of process, supply, temperature and passives that the four corners leave out
+crossings: build
+	$(SIGNOFF) run crossings/crossings.toml
 
 check: test signoff pending
 
@@ -40,6 +61,7 @@ pending:
 
 plots:
 	$(PYTHON) doc/plot_bands.py build/signoff/almo/spec
+	$(PYTHON) doc/plot_layout.py
 
 clean:
 	rm -rf build

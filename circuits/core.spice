@@ -16,12 +16,10 @@ cwirerailp RAILP VSS 20f
 cwirerailn RAILN VSS 20f
 cwiret TAIL VSS 30f
 
-* estimated nwell spreading resistance of each varactor side: 48 fingers 3 um wide and 30 um
-* long, tapped on both long edges, are rnw x 3 / (12 x 30 x 48) squares
-rwellp WELLP VCTRL {rnw*1.736e-4}
-rwelln WELLN VCTRL {rnw*1.736e-4}
+* estimated nwell spreading resistance of each varactor side: 38 fingers 3 um wide and 30 um
+* long, tapped on both long edges, are rnw x 3 / (12 x 30 x 38) squares, and the drawn
+* well straps add about 0.1 ohm that a capacitance-only extraction leaves out
+rwellp WELLP VCTRL {rnw*2.193e-4+0.1}
+rwelln WELLN VCTRL {rnw*2.193e-4+0.1}
 
-* estimated top-plate fringe of the varactor's mim units until drawn
-cfringep RAILP VSS 25f
-cfringen RAILN VSS 25f
 .ends core

@@ -1,41 +1,63 @@
-* junction varactors, ac-coupled, anodes biased near vdd/3
-.subckt varactor TANKP TANKN VCTRL VDD VSS
+* junction varactors, ac-coupled, anodes biased near vdd/2.9
+.subckt varactor TANKP TANKN WELLP WELLN VDD VSS
 
-* coupling: 6 x 32.2 um x 32.2 um, 12.6 pF a side, about 4 x the diode
-xcp1 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcp2 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcp3 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcp4 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcp5 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcp6 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcn1 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcn2 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcn3 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcn4 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcn5 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
-xcn6 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
+* coupling: 16 x 29.4 um x 29.4 um, 27.7 pF a side, about 8 x the diode, so the
+* junction sees most of the tank swing and the tuning range covers the band step
+* at ss_cold_lv; units under the generator's 30 um limit
+* top plate on the tank, bottom plate on the anode
+xcp1 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp2 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp3 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp4 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp5 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp6 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp7 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp8 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp9 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp10 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp11 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp12 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp13 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp14 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp15 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcp16 TANKP anodep sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn1 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn2 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn3 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn4 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn5 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn6 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn7 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn8 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn9 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn10 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn11 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn12 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn13 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn14 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn15 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcn16 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 
-* pd2nw: 4 x 37.5 um x 37.5 um a side, about 3.3 pF at 0.7 V reverse
+* pd2nw: 38 fingers of 3 um x 30 um a side, each ringed by its well tap, in one
+* nwell a side with its own pin; the narrow finger keeps the well's spreading
+* resistance near 0.4 ohm, where a 37.5 um square gave 9 ohm. the drawn fingers
+* add about 9 fF each from anode to well, so fewer fingers buy the top band
+* its frequency and more buy the top two bands their overlap at ss_hot_hv
 * rs_int=0: the kit's series resistance is under a nanoohm, and the internal node it makes
-* leaves an anode fed through 200 kohm with no solvable operating point; the kit's own
-* esd variant passes the same value
-xdp1 anodep VCTRL sky130_fd_pr__diode_pd2nw_05v5 area=1406 perim=150 rs_int=0
-xdp2 anodep VCTRL sky130_fd_pr__diode_pd2nw_05v5 area=1406 perim=150 rs_int=0
-xdp3 anodep VCTRL sky130_fd_pr__diode_pd2nw_05v5 area=1406 perim=150 rs_int=0
-xdp4 anodep VCTRL sky130_fd_pr__diode_pd2nw_05v5 area=1406 perim=150 rs_int=0
-xdn1 anoden VCTRL sky130_fd_pr__diode_pd2nw_05v5 area=1406 perim=150 rs_int=0
-xdn2 anoden VCTRL sky130_fd_pr__diode_pd2nw_05v5 area=1406 perim=150 rs_int=0
-xdn3 anoden VCTRL sky130_fd_pr__diode_pd2nw_05v5 area=1406 perim=150 rs_int=0
-xdn4 anoden VCTRL sky130_fd_pr__diode_pd2nw_05v5 area=1406 perim=150 rs_int=0
+* leaves an anode fed through 200 kohm with no solvable operating point
+xdp anodep WELLP sky130_fd_pr__diode_pd2nw_05v5 area=3420 perim=2508 rs_int=0
+xdn anoden WELLN sky130_fd_pr__diode_pd2nw_05v5 area=3420 perim=2508 rs_int=0
 
 * anode bias: 200 kohm keeps the fm noise corner near 70 kHz
 xrap anodep VB VSS sky130_fd_pr__res_high_po w=0.35 l=215
 xran anoden VB VSS sky130_fd_pr__res_high_po w=0.35 l=215
 
-* vb = vdd/3 from 2 x 100 kohm over 100 kohm
+* vb = vdd/2.9 from 2 x 107 over 112.6: a higher bias widens the cold junction's
+* swing, a lower one keeps the rectified top band's range at ss_hot_hv
 xrb1 VDD mid VSS sky130_fd_pr__res_high_po w=0.35 l=107
 xrb2 mid VB VSS sky130_fd_pr__res_high_po w=0.35 l=107
-xrb3 VB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=107
-* 2 pF decoupling: vb noise is common to both anodes but moves the frequency
-xcb VB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrb3 VB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=112.6
+* 1.7 pF decoupling: vb noise is common to both anodes but moves the frequency
+xcb VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+
 .ends varactor

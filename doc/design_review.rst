@@ -86,3 +86,73 @@ release that will.
      - Bias the off switch nodes near VDD/2.
      - Held for the plan. The bank biases off nodes to VDD/2 from its own divider. Row switch_stress
        (bands.switch_peak_v at most 1.95 V at code 0) at every corner.
+
+Review of release 0.1
+---------------------
+
+Release 0.1 was read block by block and run in a clean clone, and three questions were simulated on copies of its
+schematic. The findings and what covers them in release 0.2 are below. The figures in the last column come from
+runs of the bands and trim benches on the extracted leaves, named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - The kit's pd2nw has no well resistance and the extraction is capacitance only. 37.5 um squares tapped at
+       their edges add about 9 ohm a side, which took the swing at tt to 0.19 V and the phase noise to
+       -103 dBc/Hz.
+     - blocks swing, phase_noise, trim_vctrl
+     - 38 fingers of 3 um x 30 um a side, each ringed by its tap, in one nwell a side with its own pin (WELLP,
+       WELLN). core.spice carries rnw x 3 / (12 x 30 x 38) squares plus 0.1 ohm of drawn well straps from each
+       pin to VCTRL, so the estimate follows rnw at the corner.
+     - trim at every corner on the extracted leaves: swing 0.74 to 0.80 V, phase noise -118 to -120 dBc/Hz.
+   * - R-2
+     - The kit's MIM model has no plate parasitic, which takes the top of ss_hot_hv under 2.64 GHz.
+     - blocks coverage_high
+     - Estimated plate loads in the schematic until each leaf was drawn; every leaf is now drawn, so the
+       extraction carries them. The plan was re-centred on the extracted leaves (doc/failures.rst, the two
+       entries on the drawn bank and varactor).
+     - bands at every corner on the extracted leaves.
+   * - R-3
+     - The varactor's 32.2 um MIM units are beyond the generator's 30 um.
+     - blocks DRC
+     - Units of 29.4 um; the mirror's 35 um filter capacitor became two units of 24.75 um.
+     - DRC of each leaf in its own configuration (Magic and KLayout).
+   * - R-4
+     - The benches read the anode current and the pair's gm from device instances, which extraction renumbers,
+       and bands and trim listed only the varactor among their cells.
+     - blocks every extracted run
+     - The anode current comes from labelled nets (anodes, VB, wells), the resistor value and the junction's dc
+       curve at the corner from short decks of the schematic's devices; gm and gamma come from schematic runs
+       that say so in their output. bands and trim list every leaf.
+     - bands and trim at every corner on the extracted leaves; tests/test_macro.py.
+   * - R-5
+     - The detector's EN-low offset reads 84 to 89 mV above the zero-swing line.
+     - stretch row only
+     - Release 0.3.
+     - detector_stretch, printed as missed.
+   * - R-6
+     - The extracted varactor takes the kit's default rs_int back and loses its operating point.
+     - blocks every extracted run
+     - layout/varactor_netlist.py writes the signed-off netlist from Magic's with rs_int=0 on each diode, and
+       signoff/almo.toml and signoff/varactor.toml name it as extracted.
+     - the varactor's LVS and every bands run on it.
+   * - R-7
+     - A fault in a drawn leaf's schematic moves nothing, and a layout fault is caught only by that leaf's LVS.
+     - blocks the faults check
+     - tests/faults/pair_gate_drain.patch changes layout/pair.tcl and is caught by the pair's LVS;
+       tests/faults/divider_clock.patch clocks the divider's last stage from the wrong node and is caught by
+       divider_top. The fault that moves a figure of the model comes with the model in release 0.3.
+     - the faults check of signoff/pair.toml and signoff/almo.toml in CI.
+   * - R-8
+     - Magic extracts each finger as a device, so extracted runs cost about twice as much.
+     - CI over its aim
+     - Measured before the full runs: 7.2 s a frequency run on the extracted leaves against 3.3 s on the
+       schematic. The configurations run side by side.
+     - doc/cpu.rst and the clean-clone wall time.

@@ -190,3 +190,39 @@ Fix
    kit diode at the corner with the schematic's area and perimeter, and the resistor current is the bias-to-anode
    voltage over the resistor's value at the corner. Only nets are read in the macro, so the same code runs on the
    extracted varactor.
+
+Bank off-state capacitance of the drawn bank
+--------------------------------------------
+
+Symptom
+   The drawn bank's code-0 capacitance was 311 fF a side at tt against 155 fF for its schematic, and with the drawn
+   pair and mirror the top of ss_hot_hv fell from 2.72 GHz (schematic) to 2.64 GHz.
+
+Cause
+   The switches' full-height metal1 and li strips couple each switch node to its partner, about 0.19 fF per um of
+   switch width and 87 fF a side in all, the bottom plates add 39 fF, and Magic counts about 17.5 fF a unit of
+   metal4 over metal3 inside each MIM, which the kit's MIM model already holds.
+
+Fix
+   Narrower switches would cost the switch Q, which is 17 at tt and 12 at ss_hot_hv for bit 0 already, so the
+   capacitance was kept and the frequency plan re-centred around it (below).
+
+Anode-to-well capacitance of the drawn varactor
+-----------------------------------------------
+
+Symptom
+   With all four leaves drawn, the top of ss_hot_hv fell to 2.517 GHz against the specification's 2.64 GHz, and the
+   tuning range of every band shrank.
+
+Cause
+   The generator's narrow pd2nw fingers, each ringed by its well tap, put the anode contact strip beside tap metal
+   along both long edges. The first drawing had 494 fF a side from anode to well, in parallel with the junction,
+   which raises the tank capacitance at both ends of VCTRL and dilutes the junction's swing. Test cells of four
+   fingers extracted at 3.75 fF a finger for the bare generator device and about 5.5 fF with metal1 tap straps.
+
+Fix
+   The redrawn varactor keeps the straps off the anode side and has no metal5 sheet over the wells, which brought
+   it to about 9.4 fF a finger. The plan was re-centred on the extracted leaves: 38 fingers a side instead of 48,
+   16 coupling units a side instead of 12 (about 8 times the diode, so the junction sees more of the swing), VB at
+   VDD/2.9, and a bank unit of 13.2 um instead of 13.8 um. The attempts are listed in the design review. Going
+   further needs fingers drawn in the script with a narrower anode contact, which has not been done.

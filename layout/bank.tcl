@@ -1,7 +1,7 @@
 # 3-bit mim band bank, mirrored about the vertical axis
 # change the sizes here and in circuits/bank.spice together
 
-set unit_side 13.8
+set unit_side 13.2
 set switch_width {40 80 160}
 set finger_width 10
 set switch_length 0.15

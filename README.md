@@ -2,7 +2,7 @@
 
 ALMO is a 2.4 GHz LC VCO hard macro for the local oscillator of a low-power IoT radio on sky130, at 1.8 V (1.62 to 1.98 V) from -40 to 85 C. An NMOS cross-coupled pair drives an external 2 nH differential coil. Fine tuning comes from pd2nw junction varactors, AC-coupled through MIM capacitors and biased through res_high_po, and coarse tuning from a 3-bit binary MIM band bank. A TSPC divide-by-16 gives the PLL feedback clock, an inverter buffer drives the mixer, a source-follower peak detector puts the tank amplitude on a DC pin, and a test-mode frequency counter lets a low-speed tester trim the band code.
 
-This is release 0.1: every analog block as first-cut transistors, simulated as a schematic with junction areas and estimated wire loads. Nothing is drawn yet.
+This is release 0.2. The core's four leaves (pair, mirror, varactor and bank) are drawn in Magic from the kit's device generators, DRC- and LVS-clean, and every bench of the macro simulates their extracted netlists. The buffer, divider and detector stay schematics with junction areas and estimated wire loads, and the wiring between the leaves is a labelled estimate from the floorplan in doc/floorplan.rst.
 
 ```
               VDD (coil centre tap)
@@ -69,6 +69,17 @@ EN low leaves the 200 uA reference and the detector's 30 uA sink running, so VPE
 
 The project needs `signoff`, the sign-off command installed on the build machines. It runs every bench of signoff/almo.toml at the four corners of the specification (tt; ss at -40 C and 1.62 V; ss at 85 C and 1.98 V; ff at -40 C and 1.62 V), with a fixed-seed mismatch run of the start-up bench, and holds each figure to the limits in signoff/almo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. This release ends in SIGNOFF OPEN: everything that fails is listed in signoff/pending with its best figure or the reason it is not built yet.
 
+Each drawn leaf has a configuration of its own, of kind analog, at the same four corners: zero DRC errors in Magic and KLayout, an LVS match in netgen, and one row on the leaf alone from a short deck that reads its ports. The macro's configuration simulates the same extracted leaves. The varactor is signed off on Magic's netlist with rs_int=0 on each diode, written by layout/varactor_netlist.py, because the kit's default series resistance leaves the anodes with no operating point.
+
+| Configuration | Leaf | Row on the leaf alone | Limit |
+|---|---|---|---|
+| signoff/pair.toml | pair | negative differential conductance at 2.4 GHz with a 5 mA tail | at least 11 mS |
+| signoff/mirror.toml | mirror | tail over reference current with the tail at 0.6 V | 23.75 to 26.25 |
+| signoff/varactor.toml | varactor | large-signal capacitance at VCTRL 0.5 V over 1.3 V, 0.35 V peak at 2.4 GHz | at least 1.16 |
+| signoff/bank.toml | bank | capacitance step from code 0 to code 1 at 2.4 GHz, per side | 250 to 420 fF |
+
+Two planted faults are patches under tests/faults/ that the sign-off applies to a copy: a gate of the pair strapped to its own drain in layout/pair.tcl, which the pair's LVS must catch, and the divider's last stage clocked from the wrong stage, which divider_top must catch.
+
 | Bench | Kind | Figures |
 |---|---|---|
 | bands | command, benches/bands.py | every code at VCTRL 0.5 and 1.3 V with settled anodes, plus a run with EN low: codes_oscillating, f_low_ghz, f_high_ghz, overlap_pct, detector_error_pct, and at code 7 and 0.5 V the pair's gm, the tank's Rp and the loop gain |
@@ -84,18 +95,22 @@ Each frequency run starts its varactor anodes where their net DC current is zero
 ```
 make check      # pytest, then signoff run on every configuration in signoff/, then the pending list
 make signoff    # build and sign off only
-make plots      # doc/bands.png from the last signoff run
+make layout     # the four leaves in build/layout, and the varactor's signed-off netlist
+make plots      # doc/bands.png from the last signoff run, doc/layout.png from build/layout
+make crossings  # once, outside CI: the benches at the crossings the four corners leave out
 .ci/run         # installs numpy, scipy, pytest and matplotlib, then make check, in a clean HOME
 ```
 
-The tools are ngspice 45, Icarus Verilog 13, `signoff`, and Python 3 with numpy, scipy, pytest and matplotlib. The kit is sky130A under $PDK_ROOT.
+The tools are ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout (for the layouts and their checks), `signoff`, and Python 3 with numpy, scipy, pytest and matplotlib; doc/plot_layout.py uses the klayout Python module. The kit is sky130A under $PDK_ROOT.
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, almo.spice at the top, coil.spice the bench's coil model |
+| layout/ | one Magic Tcl script a drawn leaf, and the script that writes the varactor's signed-off netlist |
 | benches/ | ngspice decks and the Python command benches |
 | almo/ | extractors, band arithmetic, trim procedure, phase-noise estimate and the whole-macro runs |
 | rtl/ | the test-mode counter |
-| tests/ | pytest suite; tests/cases/ holds the inputs it writes |
-| doc/ | design review, design failures, CPU table, plots and their generator |
-| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest suite; tests/cases/ holds the inputs it writes, tests/faults/ the planted faults |
+| doc/ | design review, design failures, floorplan, CPU table, crossings record, plots and their generators |
+| signoff/ | the macro's configuration, one configuration a drawn leaf, the locked limits and the pending list |
+| crossings/ | the configuration that `make crossings` runs |
