@@ -13,7 +13,7 @@ build: build/rtl/almo_counter.vvp layout
 layout: $(LEAVES:%=build/layout/%.gds) build/layout/varactor.spice
 
 # each script draws one leaf in build/layout, from the kit's device generators
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/finish.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		$(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }

@@ -82,5 +82,15 @@ one line changed, run with ngspice alone on the schematic.
 
 Start-up is set by the tail bias settling after EN, not by the noise that seeds the oscillation.
 
-``.ci/run`` in a clean clone took 10.8 minutes in all, of which the whole ``signoff run`` took 636 s of wall time
-on 8 cores (about 71 CPU-minutes), within the 30-minute aim.
+Extracted leaves
+----------------
+
+Magic extracts each finger as a device, so the drawn pair, mirror, bank and varactor bring 251 devices and 141
+wiring capacitors where their schematics had 90 instances. A 16 ns frequency run (3 209 points) then took 7.2 s,
+about 2.2 ms a point, against 3.3 s on the schematic: 92 runs of the bands bench at tt took 665 s while three
+other corners' bands benches and other work ran beside it, outside signoff, on the extracted leaves. The bands
+bench makes about 90 runs a corner, so it takes about 11 to 12 minutes a corner on the extracted leaves.
+
+The leaves' own configurations are short: each runs DRC, LVS, extraction and its one-row deck at four corners,
+and they run side by side with the macro's configuration.
+

@@ -1,6 +1,8 @@
 # 3-bit mim band bank, mirrored about the vertical axis
 # change the sizes here and in circuits/bank.spice together
 
+source [file join [file dirname [info script]] finish.tcl]
+
 set unit_side 13.2
 set switch_width {40 80 160}
 set finger_width 10
@@ -438,12 +440,4 @@ foreach bit {0 1 2} {
 
 select top cell
 puts "bank: [cellbox bank] um"
-load bank
-save bank
-foreach cell {bank_unit bank_vmid bank_bias bank_divider bank_pmos bank_nmos bank_switch0 bank_switch1 bank_switch2} {
-    load $cell
-    save $cell
-}
-load bank
-gds write bank.gds
-quit -noprompt
+finish bank {bank_unit bank_vmid bank_bias bank_divider bank_pmos bank_nmos bank_switch0 bank_switch1 bank_switch2}

@@ -1,6 +1,8 @@
 # tail current mirror with enable and gate filter
 # change a size here and in circuits/mirror.spice together
 
+source [file join [file dirname [info script]] finish.tcl]
+
 # one row of equal fingers: dummy, 12 tail, dummy, reference, 13 tail, dummy
 set finger_width 5
 set finger_length 1
@@ -322,15 +324,4 @@ pin NBIAS 4 metal2 [expr {$offg_x + 1.0}] [expr {$track_nbias - 0.2}] [expr {$of
 pin VDD 5 metal2 [expr {$invp_x + 2.0}] [expr {$track_vdd - 0.2}] [expr {$invp_x + 4.0}] [expr {$track_vdd + 0.2}]
 pin VSS 6 metal2 -2.0 $bus_bottom 2.0 $bus_top
 
-select top cell
-drc check
-drc catchup
-set errors [drc list count total]
-puts "drc errors: $errors"
-if {$errors > 0} {
-    puts [drc listall why]
-}
-
-save mirror
-gds write mirror.gds
-quit -noprompt
+finish mirror

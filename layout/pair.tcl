@@ -1,6 +1,8 @@
 # cross-coupled nmos pair, one interdigitated row
 # change the size here and in circuits/pair.spice together
 
+source [file join [file dirname [info script]] finish.tcl]
+
 set finger_width 8.5
 set fingers 20
 
@@ -211,15 +213,4 @@ pin TANKN 2 metal4 [expr {-$bar}] $drain_bottom $bar $bus_top
 pin TAIL 3 metal2 [expr {-$tail_end}] [expr {-$tail_height / 2}] [expr {-$tail_end + 1}] [expr {$tail_height / 2}]
 pin VSS 4 metal1 [expr {-$ring_x - 0.115}] [expr {-$half - 0.36}] [expr {-$ring_x + 0.115}] [expr {$half + 0.36}]
 
-select top cell
-drc check
-drc catchup
-set errors [drc list count total]
-puts "drc errors: $errors"
-if {$errors > 0} {
-    puts [drc listall why]
-}
-
-save pair
-gds write pair.gds
-quit -noprompt
+finish pair

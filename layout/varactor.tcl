@@ -1,6 +1,8 @@
 # junction varactor leaf: run by magic in build/layout, writes varactor.gds
 # change a size here and in circuits/varactor.spice together
 
+source [file join [file dirname [info script]] finish.tcl]
+
 # devices
 set unit_side 29.4
 set units_per_side 16
@@ -379,20 +381,4 @@ textlabel vb metal2 -1.0 $vb_y1 1.0 $vb_y2
 select top cell
 puts "varactor: [cellbox varactor] um"
 load varactor
-select top cell
-drc check
-drc catchup
-set errors [drc list count total]
-puts "drc errors: $errors"
-if {$errors > 0} {
-    puts [drc listall why]
-}
-
-save varactor
-foreach cell {varactor_unit varactor_diode varactor_anode varactor_divider varactor_lower} {
-    load $cell
-    save $cell
-}
-load varactor
-gds write varactor.gds
-quit -noprompt
+finish varactor {varactor_unit varactor_diode varactor_anode varactor_divider varactor_lower}
