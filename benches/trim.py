@@ -31,10 +31,15 @@ def main():
           f"{result.runs} runs, {result.branch} code")
 
     # tuning gain from the two points of the trimmed code nearest the trim point
-    points = sorted((point for point in result.history if point[0] == result.code and point[2] is not None),
-                    key=lambda point: abs(point[1] - result.vctrl))[:2]
+    points = [point for point in result.history if point[0] == result.code and point[2] is not None]
     if len(points) < 2:
-        raise macro.MacroError(f"one run on code {result.code}, no tuning gain")
+        # a first run already on target leaves one point, so take a second 50 mV toward mid-range
+        step = 0.05 if result.vctrl < 0.9 + 1e-9 else -0.05
+        frequency = measure(result.code, result.vctrl + step)
+        if frequency is None:
+            raise macro.MacroError(f"code {result.code} stops at {result.vctrl + step:.4f} V, no tuning gain")
+        points.append((result.code, result.vctrl + step, frequency))
+    points = sorted(points, key=lambda point: abs(point[1] - result.vctrl))[:2]
     (_, v1, f1), (_, v2, f2) = points
     gain = (f1 - f2) / (v1 - v2)
 

@@ -226,3 +226,59 @@ Fix
    16 coupling units a side instead of 12 (about 8 times the diode, so the junction sees more of the swing), VB at
    VDD/2.9, and a bank unit of 13.2 um instead of 13.8 um. The attempts are listed in the design review. Going
    further needs fingers drawn in the script with a narrower anode contact, which has not been done.
+
+Re-centring on the drawn leaves
+-------------------------------
+
+Each attempt below ran the bands bench's settled frequency runs at the points that bound the plan, outside
+signoff, with the same almo package and the corner headers that signoff writes. "Drawn" means the leaves' extracted
+netlists; f_high is code 0 at 1.3 V at ss_hot_hv, f_low code 7 at 0.5 V at ff_cold_lv, and the overlaps are the
+least at ss_cold_lv and between codes 0 and 1 at ss_hot_hv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - f_high, GHz
+     - f_low, GHz
+     - overlap, cold / hot, %
+   * - schematic: 48 fingers, 12 coupling units, VB = VDD/3.27, pair 170 um, bank unit 13.8 um
+     - 2.7227
+     - 2.1288
+     - 28.0 / 33.1
+   * - drawn pair, mirror and bank, schematic varactor
+     - 2.6446
+     -
+     -
+   * - all four drawn
+     - 2.5171
+     - 2.0324
+     - 25.3 /
+   * - drawn, varactor redrawn with 40 fingers, 16 units, VDD/2.8, bank unit 13.2 um
+     - 2.6248
+     - 2.1130
+     - 34.9 / 32.3
+   * - as above with 38 fingers
+     - 2.6686
+     - 2.1354
+     - 32.2 / 26.6
+   * - 36 fingers
+     - 2.7144
+     - 2.1588
+     - 29.2 / 19.3
+   * - 38 fingers, VDD/3
+     - 2.6796
+     - 2.1421
+     - 28.6 / 29.6
+   * - 39 fingers, VDD/3
+     - 2.6575
+     - 2.1308
+     - 30.1 / 32.6
+   * - 38 fingers, VDD/2.9, as committed (bands at all four corners)
+     - 2.6766
+     - 2.1387
+     - 30.4 / 30.8
+
+The committed point holds 1.4% at the top of ss_hot_hv and 1.0% at the bottom of ff_cold_lv. Fewer fingers buy
+the top and cost the overlap of the top two bands at ss_hot_hv; a lower VB buys the same overlap and costs the
+cold overlap and the bottom of ff_cold_lv.
