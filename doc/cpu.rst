@@ -94,3 +94,32 @@ bench makes about 90 runs a corner, so it takes about 11 to 12 minutes a corner 
 The leaves' own configurations are short: each runs DRC, LVS, extraction and its one-row deck at four corners,
 and they run side by side with the macro's configuration.
 
+The clean-clone run of ``.ci/run`` at commit 8e57861 gave the wall times below for each run folder of the macro's
+configuration, from its first to its last file, with every configuration running side by side on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time a run
+   * - bands
+     - one a corner
+     - 427 s (tt) to 574 s (ss_hot_hv)
+   * - trim
+     - one a corner
+     - 100 to 124 s
+   * - startup, 900 ns at 5 ps (234 004 points)
+     - one a corner and 10 mismatch samples at tt
+     - 259 to 285 s, about 1.2 ms a point
+   * - divider
+     - one a corner, and four more for the planted divider fault
+     - 16 to 18 s
+   * - counter
+     - tt only
+     - 152 s
+
+The macro's spec check took 972 s and its faults check 26 s. The four leaves' configurations took 4 to 26 s a
+check. ``.ci/run`` in a clean clone took 1011 s in all (16.9 minutes), within the 30-minute aim.
+
+``make crossings`` ran its five crossings in 971 s of wall time with ``-j 5``, outside CI.

@@ -22,15 +22,17 @@ release that will.
      - blocks band_overlap
      - LSB sized at ss_cold_lv, at most 0.53 of the tt swing; coupling MIM at least four times the diode; fixed
        capacitance at most 0.9 pF a side.
-     - bands at every corner (overlap 30.3% at ss_cold_lv). The large-signal C-V run of the varactor cell alone
-       is not built yet and is on the pending list.
+     - bands at every corner (overlap 30.43% at ss_cold_lv in release 0.2). The large-signal C-V run of the
+       varactor cell alone is the row of signoff/varactor.toml at every corner (ratio at 0.5 V over 1.3 V at
+       least 1.16; 1.199 at ff_cold_lv).
    * - DR-2
      - VB = VDD/3 makes supply a frequency axis, so the first corner list missed the lowest (ss, 85 C, 1.98 V)
        and highest (ff, -40 C, 1.62 V) frequencies.
      - blocks coverage rows and band_overlap
      - Corners ss_cold_lv, ss_hot_hv and ff_cold_lv with tt; tt target 2.00 to 2.78 GHz; other crossings once by
        ``make crossings``.
-     - bands and trim at all four corners. The crossings target is not built yet (pending).
+     - bands and trim at all four corners; ``make crossings`` at five more (doc/crossings.rst), where the band
+       overlap at ff, -40 C, 1.62 V with high capacitors is missed and pending.
    * - DR-3
      - A start-up kick decays long before the tail bias arrives, so startup_ns would measure round-off.
      - can block startup
@@ -54,14 +56,16 @@ release that will.
      - A pair within 0.35 pF cannot give gm/2 x Rp of 3 at code 7, 0.5 V and ss_hot_hv.
      - degrades margin
      - Pair 150 to 250 um at 0.15 um, at most 0.45 pF a side; gain at least 2 there, 2.5 at tt.
-     - bands prints pair_gm_ms, tank_rp_ohm and loop_gain at code 7 and 0.5 V at every corner: 2.88 at tt and
-       2.29 at ss_hot_hv.
+     - bands prints pair_gm_ms, tank_rp_ohm and loop_gain at code 7 and 0.5 V at every corner. Release 0.1 gave
+       2.88 at tt and 2.29 at ss_hot_hv; release 0.2 narrows the pair to 170 um to win back coverage from the drawn
+       leaves and gives 2.48 at tt and 1.97 at ss_hot_hv, just under the target, with start-up and swing held
+       there.
    * - DR-7
      - 1.0 mA a side is too little for the buffer.
      - minor
      - 1.3 mA a side, tapered chain, edges stated 20% to 80%.
-     - trim prints the supply current and its branches at the trim point: 7.47 mA at tt, of which 2.12 mA for
-       buffer, divider, detector and bias.
+     - trim prints the supply current and its branches at the trim point: 7.47 mA at tt in release 0.1 and
+       7.50 mA in release 0.2.
    * - DR-8
      - Anode resistors of 5 to 50 kohm add an FM term that costs the stretch row.
      - minor

@@ -11,18 +11,18 @@ right, and every leaf is mirror-symmetric about the same axis.
           TANKP pin           TANKN pin               coil above the macro
              |                    |
         +----+--------------------+----+   +--------+
-        |        pair 23.5 x 13.4       |---| mirror |  69.4 x 57.1
+        |        pair 23.5 x 11.9       |---| mirror |  69.4 x 57.1
         +----+--------------------+----+   +--------+
              |  met5 rails, 15 um  |
         +----+--------------------+----+
         |        bank 58.8 x 140         |
         +----+--------------------+----+
      +--+                                +--+
-     |       varactor 244 x 260             |   tank rails on its outer edges
+     |       varactor 244 x 250             |   tank rails on its outer edges
      |   mim columns | diodes | bias | diodes | mim columns
      +--------------------------------------+
 
-        core about 250 um wide and 480 um tall
+        core about 250 um wide and 450 um tall
 
 Sizes are the drawn cells' bounding boxes in um, from ``make layout``; the varactor's height grows with its
 number of coupling units.

@@ -38,7 +38,7 @@ def main():
     axis.axhspan(2.16, 2.64, color="0.9", zorder=0, label="2.16 to 2.64 GHz")
     axis.set_xlabel("band code")
     axis.set_ylabel("GHz, VCTRL 0.5 to 1.3 V")
-    axis.set_title("Band ranges, schematic, bands bench at each corner")
+    axis.set_title("Band ranges, extracted core leaves, bands bench at each corner")
     axis.legend(fontsize=7, ncol=3)
     figure.tight_layout()
     figure.savefig(Path(__file__).with_name("bands.png"))

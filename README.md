@@ -22,30 +22,34 @@ This is release 0.2. The core's four leaves (pair, mirror, varactor and bank) ar
 
 ## Results
 
-Every figure below is from one `signoff run signoff/almo.toml` of this release, in a clean clone through `.ci/run`, on the schematic (no layout is extracted yet). Phase noise is a Leeson estimate. The verdict of that run was SIGNOFF OPEN: every binding row that has a bench is met, and the rows whose parts are not built yet are listed in signoff/pending.
+Every figure below is from one `signoff run signoff/almo.toml` of this release, in a clean clone through `.ci/run` (commit 8e57861). The pair, mirror, varactor and bank are their extracted layouts, and the buffer, divider and detector are schematics, which is why the sign-off's own table says "on the schematic". The wiring between the leaves is the floorplan's estimate (doc/floorplan.rst). Phase noise is a Leeson estimate. The verdict was SIGNOFF OPEN: every binding row that has a bench is met at every corner, and the rows whose parts come in release 0.3 are listed in signoff/pending. Each leaf's own configuration ended in SIGNOFF PASS in the same run.
 
 | Row | Limit | tt | ss_cold_lv | ss_hot_hv | ff_cold_lv |
 |---|---|---|---|---|---|
 | band codes oscillating (bands) | 8 | 8 | 8 | 8 | 8 |
-| lowest frequency, GHz (bands) | at most 2.16 | 1.966 | 1.927 | 1.845 | 2.121 |
-| highest frequency, GHz (bands) | at least 2.64 | 2.784 | 2.774 | 2.668 | 2.928 |
-| least band overlap, % (bands) | at least 25 | 50.1 | 30.3 | 40.1 | 36.8 |
-| trimmed VCTRL, V (trim) | 0.5 to 1.3 | 1.121 (code 3) | 0.765 (code 2) | 0.803 (code 1) | 0.802 (code 4) |
-| swing at 2.40 GHz, V peak differential (trim) | 0.6 to 1.2 | 0.872 | 0.889 | 0.943 | 0.897 |
-| supply current at 2.40 GHz, mA (trim) | at most 10 at tt | 7.47 | 7.12 | 7.96 | 7.03 |
-| phase noise at 1 MHz, dBc/Hz, Leeson estimate (trim) | at most -105, stretch -112 | -120.1 | -120.8 | -119.2 | -121.0 |
-| start-up, ns (startup, code 4, 0.9 V) | at most 300 | 102.9 | 155.2 | 122.4 | 93.3 |
-| swing with mismatch, V (startup, 10 samples at tt) | 0.6 to 1.2 | 0.750 to 0.766 | | | |
-| tank over DIVOUT frequency (divider, code 0, VCTRL = VDD) | 15.99 to 16.01 | 16.0002 | 16.001 | 16.0002 | 16.0001 |
-| counter code error, counts (counter, tt) | -1 to 1 | -0.61 | | | |
-| detector error after a one-point trim, % (bands) | stretch, at most 10 | 18.2 | 19.3 | 28.9 | 9.5 |
-| loop gain gm/2 x Rp at code 7, 0.5 V (bands) | plan: 2.5 at tt, 2 at ss_hot_hv | 2.88 | 3.09 | 2.29 | 4.74 |
-| anode shift still to come, mV (bands, own row) | at most 2 | 1.96 | 1.94 | 1.91 | 1.98 |
-| peak voltage on an off band switch, V (bands, code 0, own row) | at most 1.95 | 1.60 | 1.53 | 1.68 | 1.53 |
+| lowest frequency, GHz (bands) | at most 2.16 | 2.0025 | 1.9719 | 1.9116 | 2.1387 |
+| highest frequency, GHz (bands) | at least 2.64 | 2.7724 | 2.7755 | 2.6766 | 2.887 |
+| least band overlap, % (bands) | at least 25 | 49.31 | 30.43 | 30.76 | 37.82 |
+| trimmed VCTRL, V (trim) | 0.5 to 1.3 | 1.117 (code 3) | 0.739 (code 2) | 0.758 (code 1) | 0.857 (code 4) |
+| swing at 2.40 GHz, V peak differential (trim) | 0.6 to 1.2 | 0.757 | 0.740 | 0.755 | 0.798 |
+| supply current at 2.40 GHz, mA (trim) | at most 10 at tt | 7.50 | 7.04 | 7.99 | 7.08 |
+| phase noise at 1 MHz, dBc/Hz, Leeson estimate (trim) | at most -105, stretch -112 | -119.0 | -119.3 | -118.2 | -120.3 |
+| tank Rp at 2.40 GHz with the tail off, ohm differential (trim) | | 226.2 | 226.5 | 222.8 | 238.8 |
+| start-up, ns (startup, code 4, 0.9 V) | at most 300 | 107.7 | 163.1 | 128.9 | 98.7 |
+| swing with mismatch, V (startup, 10 samples at tt) | 0.6 to 1.2 | 0.674 to 0.684 | | | |
+| tank over DIVOUT frequency (divider, code 0, VCTRL = VDD) | 15.99 to 16.01 | 16.0001 | 16.0011 | 16.0001 | 16.0001 |
+| counter code error, counts (counter, tt) | -1 to 1 | -0.77 | | | |
+| detector error after a one-point trim, % (bands) | stretch, at most 10 | 19.15 | 20.06 | 14.78 | 27.43 |
+| loop gain gm/2 x Rp at code 7, 0.5 V (bands; gm from the schematic) | plan: 2.5 at tt, 2 at ss_hot_hv | 2.48 | 2.68 | 1.97 | 4.10 |
+| anode shift still to come, mV (bands, own row) | at most 2 | 1.86 | 1.07 | 1.54 | 1.10 |
+| peak voltage on an off band switch, V (bands, code 0, own row) | at most 1.95 | 1.398 | 1.299 | 1.443 | 1.361 |
+| estimated well resistance a side, ohm (core.spice, rnw x 2.193e-4 + 0.1) | | 0.47 | 0.54 | 0.54 | 0.40 |
 
-The detector row is a stretch row and is missed at three corners. The model, the counter's logic bench, reset test and flow, the drawn core, the datasheet and the planted faults are not built yet.
+The detector row is a stretch row and is missed at every corner (release 0.3 takes it up). The loop gain at ss_hot_hv is just under the plan's 2, because the pair was narrowed to 170 um to win back coverage from the drawn leaves' capacitance; every row that it bears on holds there. The model, the counter's logic bench, reset test and flow, the datasheet and the faults that need them come in release 0.3. The crossings outside the four corners are in doc/crossings.rst: every row holds at them but the band overlap at ff, -40 C, 1.62 V with high capacitors (21.35%), which stands in signoff/pending.
 
 ![Band ranges at each corner](doc/bands.png)
+
+![The drawn leaves: pair, mirror, bank and varactor](doc/layout.png)
 
 ## Pins
 
@@ -71,12 +75,14 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 Each drawn leaf has a configuration of its own, of kind analog, at the same four corners: zero DRC errors in Magic and KLayout, an LVS match in netgen, and one row on the leaf alone from a short deck that reads its ports. The macro's configuration simulates the same extracted leaves. The varactor is signed off on Magic's netlist with rs_int=0 on each diode, written by layout/varactor_netlist.py, because the kit's default series resistance leaves the anodes with no operating point.
 
-| Configuration | Leaf | Row on the leaf alone | Limit |
-|---|---|---|---|
-| signoff/pair.toml | pair | negative differential conductance at 2.4 GHz with a 5 mA tail | at least 11 mS |
-| signoff/mirror.toml | mirror | tail over reference current with the tail at 0.6 V | 23.75 to 26.25 |
-| signoff/varactor.toml | varactor | large-signal capacitance at VCTRL 0.5 V over 1.3 V, 0.35 V peak at 2.4 GHz | at least 1.16 |
-| signoff/bank.toml | bank | capacitance step from code 0 to code 1 at 2.4 GHz, per side | 250 to 420 fF |
+| Configuration | Leaf, drawn size | Row on the leaf alone | Limit | Worst, extracted (corner) |
+|---|---|---|---|---|
+| signoff/pair.toml | pair, 23.5 x 11.9 um | negative differential conductance at 2.4 GHz with a 5 mA tail | at least 11 mS | 13.15 mS (ss_hot_hv) |
+| signoff/mirror.toml | mirror, 69.4 x 57.1 um | tail over reference current with the tail at 0.6 V | 23.75 to 26.25 | 23.755 (ss_hot_hv) |
+| signoff/varactor.toml | varactor, 244.2 x 249.6 um | large-signal capacitance at VCTRL 0.5 V over 1.3 V, 0.35 V peak at 2.4 GHz | at least 1.16 | 1.199 (ff_cold_lv) |
+| signoff/bank.toml | bank, 58.8 x 139.6 um | capacitance step from code 0 to code 1 at 2.4 GHz, per side | 250 to 420 fF | 285.9 fF (ff_cold_lv) |
+
+The figures are from the same clean-clone run as the results above. The mirror's row holds with almost no margin at ss_hot_hv, where 0.6 V on the tail leaves the fingers at the edge of saturation; in the oscillator the tail sits at 0.68 V or more (its operating point at ss_cold_lv).
 
 Two planted faults are patches under tests/faults/ that the sign-off applies to a copy: a gate of the pair strapped to its own drain in layout/pair.tcl, which the pair's LVS must catch, and the divider's last stage clocked from the wrong stage, which divider_top must catch.
 
