@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import trapezoid
 
-from almo import ngspice, waveform
+from almo import ngspice, phasenoise, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -192,12 +192,17 @@ wrdata {data} {" ".join(vectors)}
 .endc
 .end
 """)
+    record = simulate(kit, deck, data, list(vectors))
+    waveform.require_span(record["time"], stop)
+    return record
+
+
+def simulate(kit, deck, data, names):
+    """Run a deck that writes data with wrdata; a record left by an earlier run is removed first."""
     if data.exists():
         data.unlink()
     ngspice.run(deck, kit.workdir)
-    record = waveform.read_wrdata(data, list(vectors))
-    waveform.require_span(record["time"], stop)
-    return record
+    return waveform.read_wrdata(data, names)
 
 
 def measure(kit, name, code, vctrl, anode_start, enable=True, vpeak_start=None):
@@ -417,10 +422,7 @@ wrdata {data} current
 .endc
 .end
 """)
-    if data.exists():
-        data.unlink()
-    ngspice.run(deck, kit.workdir)
-    record = waveform.read_wrdata(data, ["current"])
+    record = simulate(kit, deck, data, ["current"])
     volts = record[next(key for key in record if key != "current")]
     amps = record["current"]
     if volts.size < 100 or np.any(np.diff(volts) <= 0) or not amps[-1] > 1e-6 > abs(amps[0]):
@@ -497,11 +499,7 @@ wrdata {data} zmag
 .endc
 .end
 """)
-    if data.exists():
-        data.unlink()
-    ngspice.run(deck, kit.workdir)
-    record = waveform.read_wrdata(data, ["zmag"])
-    from almo import phasenoise
+    record = simulate(kit, deck, data, ["zmag"])
     return phasenoise.tank_from_impedance(record["frequency"], record["zmag"])
 
 

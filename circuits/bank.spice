@@ -1,7 +1,7 @@
 * 3-bit binary mim band bank with differential nmos switches
 .subckt bank TANKP TANKN BAND0 BAND1 BAND2 VDD VSS
 
-* lsb 0.35 pF a side, bit 1 two units, bit 2 four; a larger unit costs the top two
+* lsb 0.33 pF a side at tt, bit 1 two units, bit 2 four; a larger unit costs the top two
 * bands their overlap at ss_hot_hv, a smaller one the bottom of ff_cold_lv
 * switch 40 um a unit: q of the bit-0 branch about 19 at tt and 14 at ss_hot_hv, on;
 * wider switches add off-state capacitance, which sets the top of the worst corner

@@ -1,9 +1,9 @@
 * cross-coupled nmos pair
 .subckt pair TANKP TANKN TAIL VSS
 
-* 170 um / 0.15 um: gm about 36 mS at 2.5 mA, gm/2 x Rp >= 2 at code 7 and ss_hot_hv;
-* every 10 um more costs 0.3% of coverage at the top of the worst corner
-* 20 fingers of 8.5 um, each fed from both ends, keep the gate resistance near 10 ohm
+* 170 um / 0.15 um: gm about 31 mS at 2.5 mA and tt, gm/2 x Rp about 2.5 at code 7 and 0.5 V,
+* 1.97 at ss_hot_hv; every 10 um more costs about 0.2% of coverage at the top of ss_hot_hv
+* 20 fingers of 8.5 um, each fed from both ends, keep the gate resistance near 12 ohm (estimate)
 * junctions as drawn: each finger owns half of a 0.33 um strip on either side,
 * so ad = as = 0.165 w and pd = ps = w + 0.33 nf
 xm1 TANKP TANKN TAIL VSS sky130_fd_pr__nfet_01v8 w=170 l=0.15 nf=20

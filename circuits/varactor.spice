@@ -1,7 +1,7 @@
 * junction varactors, ac-coupled, anodes biased near vdd/2.9
 .subckt varactor TANKP TANKN WELLP WELLN VDD VSS
 
-* coupling: 16 x 29.4 um x 29.4 um, 27.7 pF a side, about 8 x the diode, so the
+* coupling: 16 x 29.4 um x 29.4 um, 27.7 pF a side, about 10 x the junction, so the
 * junction sees most of the tank swing and the tuning range covers the band step
 * at ss_cold_lv; units under the generator's 30 um limit
 * top plate on the tank, bottom plate on the anode

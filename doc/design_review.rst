@@ -24,7 +24,7 @@ release that will.
        capacitance at most 0.9 pF a side.
      - bands at every corner (overlap 30.43% at ss_cold_lv in release 0.2). The large-signal C-V run of the
        varactor cell alone is the row of signoff/varactor.toml at every corner (ratio at 0.5 V over 1.3 V at
-       least 1.16; 1.199 at ff_cold_lv).
+       least 1.19; 1.199 at ff_cold_lv).
    * - DR-2
      - VB = VDD/3 makes supply a frequency axis, so the first corner list missed the lowest (ss, 85 C, 1.98 V)
        and highest (ff, -40 C, 1.62 V) frequencies.

@@ -79,7 +79,7 @@ Each drawn leaf has a configuration of its own, of kind analog, at the same four
 |---|---|---|---|---|
 | signoff/pair.toml | pair, 23.5 x 11.9 um | negative differential conductance at 2.4 GHz with a 5 mA tail | at least 11 mS | 13.15 mS (ss_hot_hv) |
 | signoff/mirror.toml | mirror, 69.4 x 57.1 um | tail over reference current with the tail at 0.6 V | 23.75 to 26.25 | 23.755 (ss_hot_hv) |
-| signoff/varactor.toml | varactor, 244.2 x 249.6 um | large-signal capacitance at VCTRL 0.5 V over 1.3 V, 0.35 V peak at 2.4 GHz | at least 1.16 | 1.199 (ff_cold_lv) |
+| signoff/varactor.toml | varactor, 244.2 x 249.6 um | large-signal capacitance at VCTRL 0.5 V over 1.3 V, 0.35 V peak at 2.4 GHz | at least 1.19 | 1.199 (ff_cold_lv) |
 | signoff/bank.toml | bank, 58.8 x 139.6 um | capacitance step from code 0 to code 1 at 2.4 GHz, per side | 250 to 420 fF | 285.9 fF (ff_cold_lv) |
 
 The figures are from the same clean-clone run as the results above. The mirror's row holds with almost no margin at ss_hot_hv, where 0.6 V on the tail leaves the fingers at the edge of saturation; in the oscillator the tail sits at 0.68 V or more (its operating point at ss_cold_lv).
