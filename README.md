@@ -22,7 +22,7 @@ This is release 0.2. The core's four leaves (pair, mirror, varactor and bank) ar
 
 ## Results
 
-Every figure below is from one `signoff run signoff/almo.toml` of this release, in a clean clone through `.ci/run` (commit 8e57861). The pair, mirror, varactor and bank are their extracted layouts, and the buffer, divider and detector are schematics, which is why the sign-off's own table says "on the schematic". The wiring between the leaves is the floorplan's estimate (doc/floorplan.rst). Phase noise is a Leeson estimate. The verdict was SIGNOFF OPEN: every binding row that has a bench is met at every corner, and the rows whose parts come in release 0.3 are listed in signoff/pending. Each leaf's own configuration ended in SIGNOFF PASS in the same run.
+Every figure below is from one `signoff run signoff/almo.toml` of this release, in a clean clone through `.ci/run` (commit 5a611a7; an earlier clean-clone run at 8e57861 gave the same figures). The pair, mirror, varactor and bank are their extracted layouts, and the buffer, divider and detector are schematics, which is why the sign-off's own table says "on the schematic". The wiring between the leaves is the floorplan's estimate (doc/floorplan.rst). Phase noise is a Leeson estimate. The verdict was SIGNOFF OPEN: every binding row that has a bench is met at every corner, and the rows whose parts come in release 0.3 are listed in signoff/pending. Each leaf's own configuration ended in SIGNOFF PASS in the same run.
 
 | Row | Limit | tt | ss_cold_lv | ss_hot_hv | ff_cold_lv |
 |---|---|---|---|---|---|
