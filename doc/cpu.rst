@@ -121,7 +121,8 @@ configuration, from its first to its last file, with every configuration running
 
 The macro's spec check took 972 s and its faults check 26 s. The four leaves' configurations took 4 to 26 s a
 check. ``.ci/run`` in a clean clone took 1011 s in all (16.9 minutes), within the 30-minute aim. A second clean-clone
-run at commit 5a611a7, after a review that changed code structure and comments only, took 960 s and gave the
+run at commit 5a611a7, after a review that merged three copies of the wrdata run into one helper, mended
+comments and raised the varactor row from 1.16 to 1.19, took 960 s and gave the
 same figures.
 
 ``make crossings`` ran its five crossings in 971 s of wall time with ``-j 5``, outside CI.
