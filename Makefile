@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 MAGIC ?= magic
 LEAVES = pair mirror varactor bank
 
-.PHONY: all build layout test signoff crossings check pending plots clean
+.PHONY: all build layout test logic signoff crossings check pending plots clean
 
 all: build
 
@@ -31,6 +31,11 @@ build/rtl/almo_counter.vvp: rtl/almo_counter.sv
 test: build
 	$(PYTHON) -m pytest -q
 
+# counter bench and reset test outside signoff, in a scratch run folder
+logic: build/rtl/almo_counter.vvp
+	mkdir -p build/logic
+	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) benches/logic.py
+
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration side by side, each with its own log, printed whole as it ends
@@ -53,7 +58,7 @@ signoff: build
 crossings: build
 	$(SIGNOFF) run crossings/crossings.toml
 
-check: test signoff pending
+check: test logic signoff pending
 
 pending:
 	@echo "signoff/pending:"
@@ -62,6 +67,7 @@ pending:
 plots:
 	$(PYTHON) doc/plot_bands.py build/signoff/almo/spec
 	$(PYTHON) doc/plot_layout.py
+	$(PYTHON) doc/plot_tuning.py build/signoff/almo/spec
 
 clean:
 	rm -rf build

@@ -277,7 +277,7 @@ def cycle_mean(time, values, crossings):
     return float(trapezoid(np.interp(points, time, values), points)) / (last - first)
 
 
-def settled(kit, name, code, vctrl, tolerance=2e-3, max_runs=10, detector=False):
+def settled(kit, name, code, vctrl, tolerance=2e-3, max_runs=10, detector=False, start=None):
     """Frequency run with the anodes started where their net dc current is zero.
 
     The anodes can rectify part of the swing, and their 3 us time constant is
@@ -286,13 +286,14 @@ def settled(kit, name, code, vctrl, tolerance=2e-3, max_runs=10, detector=False)
     run is settled when that current would move the anodes by less than
     tolerance. A run that does not settle, or whose frequency or amplitude
     still drifts, raises MacroError. With detector set, the detector output is
-    settled too (settle_detector).
+    settled too (settle_detector). start, when given, is the first anode
+    voltage tried, for example the settled value of a neighbouring run.
     """
     if not kit.anode_resistance > 0:
         kit.anode_resistance = anode_resistance(kit)
     if not kit.junction:
         kit.junction = junction_curve(kit)
-    start = kit.vdd / 3
+    start = kit.vdd / 3 if start is None else start
     runs = []
     below = above = None
     weights = {"below": 1.0, "above": 1.0}

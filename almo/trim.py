@@ -1,5 +1,15 @@
 import math
+import re
+import subprocess
 from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# tester's counter settings for the trim: 160 cycles of 25 MHz, 6.4 us, 2.5 MHz a count
+REFCLK = 25e6
+WINDOW = 160
+DIVIDE = 16
 
 
 class TrimError(Exception):
@@ -144,3 +154,57 @@ def _secant(probe, code, target, vstart, vlow, vhigh, tolerance):
         v0, f0 = v1, f1
         v1, f1 = v2, probe(code, v2)
     raise TrimError(f"code {code}: secant did not converge, {probe.best()}")
+
+
+def count_frequency(count, window=WINDOW, refclk=REFCLK):
+    """Tank frequency from a counter reading, f = 16 COUNT f_REFCLK / WINDOW."""
+    return DIVIDE * count * refclk / window
+
+
+class ModelCounter:
+    """Counter readings of the real-number model in Icarus, as the tester takes them.
+
+    The model (model/almo_vco.sv) reads its parameters from params, and
+    model/almo_tester.sv runs one window of the counter at a code and control
+    voltage. Calling the object returns the frequency from COUNT.
+    """
+
+    SOURCES = ("model/almo_vco.sv", "model/almo_tester.sv", "rtl/almo_counter.sv")
+    NAMES = ("band", "vctrl", "window", "refclk_mhz", "count", "frequency", "swing", "gain", "divout_frequency")
+
+    def __init__(self, params, workdir, window=WINDOW, refclk=REFCLK):
+        self.params = Path(params).resolve()
+        self.workdir = Path(workdir)
+        self.window = window
+        self.refclk = refclk
+        self.readings = []
+        if not self.params.is_file():
+            raise TrimError(f"{self.params}: no model parameters")
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.program = self.workdir / "almo_tester.vvp"
+        command = ["iverilog", "-g2012", "-o", str(self.program)] + [str(ROOT / source) for source in self.SOURCES]
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise TrimError(f"iverilog failed: {done.stderr.strip()}")
+
+    def read(self, code, vctrl):
+        command = ["vvp", "-n", str(self.program), f"+almo_params={self.params}", f"+band={code}",
+                   f"+vctrl={vctrl:.6f}", f"+window={self.window}", f"+refclk_mhz={self.refclk / 1e6:.6f}"]
+        done = subprocess.run(command, capture_output=True, text=True, cwd=self.workdir)
+        if done.returncode != 0:
+            raise TrimError(f"model run at code {code}, {vctrl:.4f} V failed: {done.stdout.strip()} "
+                            f"{done.stderr.strip()}")
+        values = {}
+        for name in self.NAMES:
+            found = re.findall(rf"^{name} = (\S+)$", done.stdout, re.MULTILINE)
+            if len(found) != 1:
+                raise TrimError(f"model run at code {code}, {vctrl:.4f} V printed no single {name}")
+            values[name] = float(found[0])
+        if not values["frequency"] > 0:
+            raise TrimError(f"model run at code {code}, {vctrl:.4f} V printed no frequency")
+        self.readings.append(values)
+        return values
+
+    def __call__(self, code, vctrl):
+        count = self.read(code, vctrl)["count"]
+        return count_frequency(count, self.window, self.refclk) if count > 0 else None

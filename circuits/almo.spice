@@ -7,7 +7,7 @@ xbuffer TANKP TANKN EN LOP LON VDD VSS buffer
 xdivider LOP EN DIVOUT VDD VSS divider
 * 2.8 um x 2.8 um, about 16 fF: the divider's clock-gate input, so LON matches LOP
 xdummy LON VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-xdetector TANKP TANKN IBIAS VPEAK VDD VSS detector
+xdetector TANKP TANKN IBIAS EN VPEAK VDD VSS detector
 
 * estimated wire loads until drawn: 60 um of met2 from buffer to divider, 40 um to each pin
 cwire_lop LOP VSS 8f

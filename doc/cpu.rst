@@ -35,8 +35,8 @@ tail filter, which added two transistors to the macro's 81.
      -
 
 A bands bench makes 16 settled frequency runs and one with EN low. Each settled run takes two to five frequency runs,
-more where the anodes rectify, and one to three more to settle the detector output, so the bench makes 69 (tt) to
-90 (ss_hot_hv) runs.
+more where the anodes rectify, and one to three more to settle the detector output, so the bench made 69 (tt) to
+90 (ss_hot_hv) runs. The averaging detector of release 0.3 needs few or no settling runs.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +126,53 @@ comments and raised the varactor row from 1.16 to 1.19, took 960 s and gave the
 same figures.
 
 ``make crossings`` ran its five crossings in 971 s of wall time with ``-j 5``, outside CI.
+
+Release 0.3
+-----------
+
+``signoff run signoff/almo.toml --release`` in the work tree took 49.6 minutes of wall time on 8 cores, with
+208 minutes of CPU: 1985 s for the spec check and 991 s for the faults check. The wall times of each run folder,
+with the other benches of the check beside it, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time a run
+   * - bands
+     - one a corner
+     - 388 s (tt) to 633 s (ss_hot_hv)
+   * - trim
+     - one a corner
+     - 156 to 195 s
+   * - model, 32 settled runs, one at the trimmed point and nine Icarus runs a corner
+     - one a corner
+     - 405 to 508 s
+   * - startup
+     - one a corner and 10 mismatch samples at tt
+     - 431 to 479 s
+   * - divider
+     - one a corner
+     - 27 to 38 s
+   * - counter
+     - tt only
+     - 262 s
+   * - logic, counter bench and reset test in Icarus
+     - one
+     - 8 s
+   * - flow, the stock OpenROAD flow with two threads
+     - one
+     - 195 s
+
+Alone on an idle machine the model bench took 5.0 minutes at tt and 10.3 minutes at ss_hot_hv
+(``signoff sim signoff/almo.toml model --corner ss_hot_hv``), and the flow about 2 minutes. Runs side by side
+slow each other: a start-up run took 460 s in the full check against 275 s in release 0.2, with the same 234 004
+points.
+
+The faults check reran the divider at four corners for the divider fault, the logic bench for the counter fault,
+and the bands bench at four corners for the buffer fault, two corners at a time (403 to 576 s each), which is most
+of its 991 s. The whole check is past the 30-minute aim of CI. The largest costs are the 14 start-up runs
+(about 107 minutes of CPU side by side), the bands bench at four corners twice (spec and the buffer fault), and
+the model bench (about 30 minutes of CPU). The model bench is listed before the start-up bench in
+signoff/almo.toml so that its long runs start early.

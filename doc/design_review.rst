@@ -45,13 +45,19 @@ release that will.
      - defeats the production screen
      - Free-running Gray counter on DIVOUT sampled through two REFCLK flops at window open and close; DONE timed by
        REFCLK; START ignored while busy.
-     - rtl/almo_counter.sv and the counter bench at tt. The logic bench cases come in release 0.3 (pending).
+     - rtl/almo_counter.sv, the counter bench at tt on transistors, and the logic bench in Icarus
+       (benches/counter_tb.sv): DIVOUT held during START, DIVOUT stopping mid-window, WINDOW = 0, 1 and 255, START
+       inside a running window, reset mid-count, TEST_EN low, REFCLK at 25 and 10 MHz, and 40 fixed-seed random
+       windows and frequencies from 1.8 to 3.0 GHz, 64 cases with no failure. The reset test
+       (benches/counter_reset_tb.sv) leaves no output unknown.
    * - DR-5
      - The first model bench needed 45 to 90 min a corner, past the 30 min limit of a run.
      - blocks model_agreement
      - 16 ns frequency runs at a 5 ps step; model at most 28 runs a corner; counter at REFCLK 25 MHz; measured CPU
        table.
-     - doc/cpu.rst for every bench built; the model bench comes in release 0.3.
+     - doc/cpu.rst for every bench built. The model bench makes 32 settled frequency runs a corner and one more at
+       the trimmed point; ``signoff sim signoff/almo.toml model --corner ss_hot_hv`` took 10.3 minutes on one
+       core, within the 30-minute limit of a run.
    * - DR-6
      - A pair within 0.35 pF cannot give gm/2 x Rp of 3 at code 7, 0.5 V and ss_hot_hv.
      - degrades margin
@@ -139,8 +145,10 @@ runs of the bands and trim benches on the extracted leaves, named in the README'
    * - R-5
      - The detector's EN-low offset reads 84 to 89 mV above the zero-swing line.
      - stretch row only
-     - Release 0.3.
-     - detector_stretch, printed as missed.
+     - Followers that track the larger tank side into an RC average and a native output follower, so the
+       common mode at twice the frequency averages out, with an EN-low replica of three quarters of the sink
+       (circuits/detector.spice). The offset alone did not suffice (doc/failures.rst).
+     - detector_stretch in bands at every corner.
    * - R-6
      - The extracted varactor takes the kit's default rs_int back and loses its operating point.
      - blocks every extracted run
@@ -152,11 +160,15 @@ runs of the bands and trim benches on the extracted leaves, named in the README'
      - blocks the faults check
      - tests/faults/pair_gate_drain.patch changes layout/pair.tcl and is caught by the pair's LVS;
        tests/faults/divider_clock.patch clocks the divider's last stage from the wrong node and is caught by
-       divider_top. The fault that moves a figure of the model comes with the model in release 0.3.
+       divider_top. tests/faults/buffer_coupling_across_tank.patch wires the buffer's negative coupling
+       capacitor across the tank, which moves every band of the model down by about 4% (f_high_ghz 2.5692 at
+       ss_hot_hv against 2.6766), and is caught by coverage_high. tests/faults/counter_gray_order.patch reverses
+       the counter's Gray decode and is caught by logic_bench.
      - the faults check of signoff/pair.toml and signoff/almo.toml in CI.
    * - R-8
      - Magic extracts each finger as a device, so extracted runs cost about twice as much.
      - CI over its aim
      - Measured before the full runs: 7.2 s a frequency run on the extracted leaves against 3.3 s on the
-       schematic. The configurations run side by side.
+       schematic. The configurations run side by side. The model bench makes 24 fit runs and 8 unfitted runs
+       a corner, each settled, and one run at the trimmed point.
      - doc/cpu.rst and the clean-clone wall time.

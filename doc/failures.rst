@@ -282,3 +282,56 @@ least at ss_cold_lv and between codes 0 and 1 at ss_hot_hv.
 The committed point holds 1.4% at the top of ss_hot_hv and 1.0% at the bottom of ff_cold_lv. Fewer fingers buy
 the top and cost the overlap of the top two bands at ss_hot_hv; a lower VB buys the same overlap and costs the
 cold overlap and the bottom of ff_cold_lv.
+
+Counter incrementer too slow at the slow corner
+-----------------------------------------------
+
+Symptom
+   The stock flow closed the counter with -1.668 ns of setup slack on DIVOUT at 4.0 ns (sky130_fd_sc_hd ss, 100 C,
+   1.60 V, 5% derate), through 15 half adders from binary_count[1] to binary_count[15]. Without the kit's adder
+   map the slack was -0.123 ns, through six and2 and and3 gates.
+
+Cause
+   The kit's adder map makes the DIVOUT incrementer a ripple of half adders, and abc maps the whole block against
+   one delay target, which the deeper REFCLK logic sets. Synthesised alone, the same incrementer had 1.38 ns of
+   slack.
+
+Fix
+   flow/config.mk turns the adder map off and resynthesises the netlist at the slow corner in OpenROAD after yosys
+   (flow/resynth.tcl), which gives 0.425 ns. Because that step changes the logic, flow/flow.sh proves the routed
+   netlist equal to the RTL in yosys before it times it.
+
+Model tester stalled at time zero
+---------------------------------
+
+Symptom
+   A model run whose parameter file missed a band code printed the model's fatal message and then ran on for
+   minutes at time zero.
+
+Cause
+   model/almo_tester.sv started its reference clock from a half period that another initial block sets. When
+   the clock's block ran first, the half period was still zero and the clock toggled forever in one time step,
+   so the fatal message's end of simulation was never reached.
+
+Fix
+   The clock waits until the half period is set. tests/test_model.py keeps the missing-code case, which now fails
+   at once.
+
+Detector reading the tank's common mode
+---------------------------------------
+
+Symptom
+   After a one-point trim the detector read 19% (tt) to 27% (ff_cold_lv) off the swing. An EN-low replica that
+   put the offset reading on the zero-swing line of the running readings brought ff_cold_lv only to 17%, and tt to
+   19.5%.
+
+Cause
+   The followers held the crest of each tank side. The tank's common mode at twice the frequency, up to about
+   0.1 V at the lowest bands, moves that crest, so the crests of codes 4 to 7 barely changed with the swing. With
+   EN low the still followers also shared the sink that one follower carries at a time while the tank runs.
+
+Fix
+   The followers now drive a small node with a 60 uA sink, so it tracks the larger tank side through the whole
+   cycle. Its mean is averaged by 0.3 ns of RC and buffered onto VPEAK by a native follower, and the common mode
+   averages out of that mean. EN low switches in three quarters of the sink again. The error after the one-point
+   trim fell to 1.2% to 3.4% at the four corners (bands), and the tank sees about 1 fF a side against 1.9 fF.

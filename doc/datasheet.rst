@@ -1,0 +1,373 @@
+ALMO datasheet
+==============
+
+ALMO is a 2.4 GHz LC VCO hard macro for the local oscillator of a low-power IoT radio on sky130. An NMOS
+cross-coupled pair drives an external 2 nH differential coil whose centre tap is tied to VDD. Fine tuning comes
+from pd2nw junction varactors, AC-coupled through MIM capacitors and biased through res_high_po from VDD/2.9, and
+coarse tuning from a 3-bit binary MIM band bank with NMOS switches. An NMOS tail mirror sets the tank current
+from IBIAS. A TSPC divide-by-16 gives the PLL feedback clock on DIVOUT, an AC-coupled inverter buffer drives the
+mixer on LOP and LON, a source-follower peak detector puts the tank amplitude on VPEAK, and a test-mode frequency
+counter lets a low-speed tester measure the tank and trim the band code.
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted
+layout. "Extracted core" means the pair, mirror, varactor and bank as extracted from their drawn layouts, with the
+buffer, divider and detector as schematics and the wiring between the leaves as the floorplan's estimate
+(doc/floorplan.rst).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function and level
+   * - VDD, VSS
+     - supply
+     - 1.8 V nominal, 1.62 to 1.98 V
+   * - TANKP, TANKN
+     - analog
+     - coil terminals; the tank swings around VDD, 0.6 to 1.2 V peak differential
+   * - VCTRL
+     - analog in
+     - control voltage from the PLL loop filter, 0.5 to 1.3 V; the tank frequency rises with it
+   * - IBIAS
+     - analog in
+     - 200 uA into the mirror's diode device, which sits near 1.2 V
+   * - EN
+     - in
+     - CMOS level; high runs the tail, buffer and divider, low stops them
+   * - BAND[2:0]
+     - in
+     - CMOS level, binary band code; 0 is the highest band
+   * - LOP, LON
+     - out
+     - LO to the mixer, rail to rail into 100 fF a side
+   * - DIVOUT
+     - out
+     - tank frequency divided by 16, rail to rail; holds its level while EN is low
+   * - VPEAK
+     - analog out
+     - DC level that rises with the tank amplitude, for a tester's voltmeter (2 pF load)
+   * - TEST_EN, RST_N, REFCLK, WINDOW[7:0], START
+     - in
+     - CMOS level, test-mode counter; REFCLK at 25 MHz or 10 MHz
+   * - COUNT[15:0], DONE
+     - out
+     - CMOS level, DIVOUT cycles in the last window and its valid flag
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - supply VDD
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 85 C
+   * - coil
+     - 2 nH differential, Q of 10 at 2.4 GHz, centre tap on VDD, outside the macro
+   * - bias current into IBIAS
+     - 200 uA
+   * - control voltage VCTRL
+     - 0.5 to 1.3 V
+   * - load on LOP and LON
+     - 100 fF each (mixer input)
+   * - reference clock REFCLK (test mode)
+     - 25 MHz, or 10 MHz
+
+The corners below are those of the specification: tt (27 C, 1.8 V); ss_cold_lv (ss, -40 C, 1.62 V, resistors
+and capacitors high); ss_hot_hv (ss, 85 C, 1.98 V, resistors and capacitors high); ff_cold_lv (ff, -40 C,
+1.62 V, resistors and capacitors low). Because the varactor bias comes from VDD, the lowest frequencies come slow,
+hot and at high supply, and the highest fast, cold and at low supply.
+
+Performance
+-----------
+
+Every figure in this section and the next is from one ``signoff run signoff/almo.toml --release`` of release 0.3 in the work tree, on
+the extracted core, except where a row says model. The counter figures come from Icarus and the stock flow in the
+same run. Phase noise is a Leeson estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 12 12
+
+   * - Figure (bench), source
+     - Limit
+     - tt
+     - ss_cold_lv
+     - ss_hot_hv
+     - ff_cold_lv
+   * - band codes oscillating over 0.5 to 1.3 V (bands), extracted
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+   * - lowest frequency, GHz (bands), extracted
+     - at most 2.16
+     - 2.0027
+     - 1.9721
+     - 1.9117
+     - 2.1389
+   * - highest frequency, GHz (bands), extracted
+     - at least 2.64
+     - 2.7728
+     - 2.7759
+     - 2.6770
+     - 2.8874
+   * - least band overlap, % (bands), extracted
+     - at least 25
+     - 49.30
+     - 30.41
+     - 30.75
+     - 37.83
+   * - trimmed code and VCTRL, V (trim), extracted
+     - 0.5 to 1.3
+     - 3, 1.116
+     - 2, 0.738
+     - 1, 0.757
+     - 4, 0.856
+   * - tuning gain at the trim point, MHz/V (trim), extracted
+     -
+     - 170.9
+     - 232.8
+     - 234.3
+     - 161.2
+   * - swing at 2.40 GHz, V peak differential (trim), extracted
+     - 0.6 to 1.2
+     - 0.757
+     - 0.740
+     - 0.755
+     - 0.798
+   * - supply current at 2.40 GHz, mA (trim), extracted
+     - at most 10 at tt
+     - 7.59
+     - 7.12
+     - 8.08
+     - 7.17
+   * - phase noise at 1 MHz, dBc/Hz, Leeson estimate (trim), extracted
+     - at most -105 (stretch -112)
+     - -119.0
+     - -119.3
+     - -118.2
+     - -120.3
+   * - start-up from EN to 90% of the final swing, ns (startup, code 4, 0.9 V), extracted
+     - at most 300
+     - 108.0
+     - 162.6
+     - 128.9
+     - 98.8
+   * - tank over DIVOUT frequency, code 0, VCTRL = VDD (divider), extracted
+     - 15.99 to 16.01
+     - 16.0001
+     - 16.0011
+     - 16.0001
+     - 16.0001
+   * - detector error after a one-point trim, % (bands), extracted
+     - stretch, at most 10
+     - 1.64
+     - 1.76
+     - 1.22
+     - 3.38
+   * - supply current with EN low, uA (bands), extracted
+     -
+     - 438
+     - 380
+     - 455
+     - 422
+   * - model frequency error at the unfitted points, worst code, % (model), model against extracted
+     - at most 1
+     - 0.178
+     - 0.076
+     - 0.461
+     - 0.072
+   * - trim on the model: code and VCTRL, V (model), model
+     -
+     - 3, 1.113
+     - 2, 0.744
+     - 1, 0.712
+     - 4, 0.857
+   * - extracted macro at the model's trim point, counts of 2.5 MHz from 2.40 GHz (model), extracted
+     -
+     - -0.29
+     - +0.90
+     - -3.79
+     - +0.35
+
+With mismatch, the start-up bench's ten fixed-seed samples at tt give a swing of 0.674 to 0.685 V at code 4 and
+0.9 V (limit 0.6 to 1.2 V). The counter on the transistor macro reads -0.78 counts from the ideal in a 400 ns
+window at tt (counter bench, limit within 1). The counter's self-checking bench around the model ran 64 cases with
+no failure, the reset test left no output unknown, and the stock flow routed the counter with no violation and
+0.425 ns (slow) and 0.201 ns (fast) of worst slack.
+
+Tuning
+------
+
+Each band code spans a continuous range over VCTRL from 0.5 to 1.3 V, and adjacent bands overlap, so a PLL can
+hold 2.40 GHz on the trimmed code with VCTRL inside its range at every corner. The tuning curves below are the
+model bench's settled transistor runs on the extracted core (dots) and the model's quadratic through the fitted
+points (lines), at tt and at the slow and fast corners. The open dot of each code is the point not used in the
+fit, where the model's error is judged.
+
+.. image:: tuning.png
+
+.. image:: bands.png
+
+At each corner the lowest band reaches below 2.16 GHz and the highest above 2.64 GHz with VCTRL inside 0.5 to
+1.3 V. The tuning gain falls from about 340 MHz/V at the top band and low VCTRL to about 100 MHz/V at the bottom
+band and high VCTRL. The model follows the settled transistor runs within 0.18% at tt and within 0.46% at
+ss_hot_hv, where the anodes rectify most and the curves bend away from a quadratic below 0.9 V.
+
+Tank swing, phase noise and start-up
+------------------------------------
+
+The differential swing at 2.40 GHz is 0.74 to 0.80 V peak over the corners and rises from the lowest to the
+highest band (0.53 to 1.08 V at tt over every code and both ends of VCTRL, bands bench), because the tank's
+parallel resistance grows with frequency. Phase noise at 1 MHz from 2.40 GHz is a Leeson estimate of -118.2 to
+-120.3 dBc/Hz, with the varactor bias resistors' FM term 15 to 16 dB below it. Start-up is set by the tail bias settling
+after EN, 99 to 163 ns.
+
+Supply current
+--------------
+
+At 2.40 GHz the macro draws 7.12 to 8.08 mA from VDD, of which about 5.2 mA is the tank and tail, 0.2 mA the
+reference and the rest the buffer, divider, detector and bias. With EN low the tail, buffer and divider stop, and
+the macro draws 380 to 455 uA with 200 uA still on IBIAS: the reference and the detector's sinks and offset
+replica keep running so that VPEAK gives the detector's offset. Removing the bias current takes the macro to
+leakage, but that was not simulated.
+
+Peak detector
+-------------
+
+Two followers drive a node that a sink holds at the larger tank side through the whole cycle. An RC of about
+0.3 ns averages it and a native follower puts it on VPEAK, so the tank's common mode at twice the frequency
+averages out. While EN is low the still followers share the sink that one running follower carries alone, so EN
+low switches in a replica of three quarters of the sink, which puts the EN-low reading on the zero-swing line of
+the running readings.
+
+The tester trims the detector at one point. It reads VPEAK with EN low as the offset, and the scale comes from
+one known swing, so that
+
+    swing = k x (VPEAK - VPEAK with EN low)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VPEAK with EN low, V
+     - VPEAK while running, V
+     - swing over the bands, V
+     - k at the run nearest 2.40 GHz
+     - worst error, %
+   * - tt
+     - 0.897
+     - 1.017 to 1.144
+     - 0.534 to 1.079
+     - 4.45
+     - 1.64
+   * - ss_cold_lv
+     - 0.587
+     - 0.703 to 0.835
+     - 0.508 to 1.062
+     - 4.38
+     - 1.76
+   * - ss_hot_hv
+     - 1.014
+     - 1.119 to 1.239
+     - 0.457 to 0.994
+     - 4.41
+     - 1.22
+   * - ff_cold_lv
+     - 0.767
+     - 0.915 to 1.042
+     - 0.658 to 1.176
+     - 4.43
+     - 3.38
+
+The figures are from the bands bench of the same run, over every code at VCTRL 0.5 and 1.3 V. The scale k is
+within 1.6% at the four corners, so one k of about 4.4 serves with the offset read at test.
+
+Test mode and band trim
+-----------------------
+
+The counter (rtl/almo_counter.sv) counts DIVOUT cycles in a window of WINDOW cycles of REFCLK. DIVOUT clocks a
+free-running 16-bit Gray counter, which REFCLK samples through two flops. The count at window close less the
+count at window open is COUNT, and DONE marks it valid. The window is timed by REFCLK alone, so a stopped DIVOUT
+gives COUNT 0 with DONE, never a stale code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Use
+   * - TEST_EN
+     - high for the whole test; low holds the DIVOUT counter in reset. It must not change inside a window,
+       because the window's two samples would then come from different counts.
+   * - RST_N
+     - low clears COUNT, DONE and both counters; asynchronous
+   * - REFCLK
+     - 25 MHz (or 10 MHz) from the tester
+   * - WINDOW[7:0]
+     - window length in REFCLK cycles, 1 to 255; 0 gives COUNT 0 with DONE at once
+   * - START
+     - a rising edge starts a window; held high for at least one REFCLK cycle; ignored while a window runs
+   * - COUNT[15:0], DONE
+     - COUNT and DONE keep their last values for two REFCLK edges after START is seen, then read 0 and low
+       until the window closes; from WINDOW + 2 edges after START they hold the result with DONE high
+
+The tank frequency is
+
+    f = 16 x COUNT x f_REFCLK / WINDOW
+
+so the trim window of WINDOW = 160 at 25 MHz (6.4 us) reads 960 counts at 2.40 GHz, 2.5 MHz (0.1%) a count.
+The count is within one of the ideal, because the window's two samples each fall anywhere in a DIVOUT cycle.
+
+Trim procedure, as almo/trim.py runs it:
+
+#. Apply VDD and 200 uA on IBIAS, set EN, TEST_EN and WINDOW = 160, and pulse RST_N low.
+#. For each reading, set BAND and VCTRL, wait 20 us for the varactor anodes to settle (their bias network has a
+   time constant of about 3 us), pulse START, wait at least WINDOW + 3 REFCLK cycles until DONE is high, and read
+   COUNT.
+#. At VCTRL = 0.9 V, search the codes by bisection for the two codes whose counts lie either side of 960.
+#. On the nearer code, step VCTRL by 0.2 V toward the target and then by the secant, until COUNT is 960. If the
+   secant leaves 0.5 to 1.3 V, go to the neighbouring code once in that direction.
+
+On the model bench of the same run the search took five counter windows at each corner and ended on a count of
+960. One transistor run of the extracted macro at each trimmed point read 2.39928 (tt), 2.40225 (ss_cold_lv),
+2.39052 (ss_hot_hv) and 2.40088 GHz (ff_cold_lv), within 0.40% of 2.40 GHz. The ss_hot_hv figure is the model's
+own error at 0.71 V, where the anodes rectify. With 20 us of settling and 6.6 us of window a reading, five
+readings take about 135 us, and the search's limit of twelve readings about 320 us.
+
+Layout
+------
+
+The pair, mirror, bank and varactor are drawn in Magic from the kit's device generators, DRC-clean in Magic and
+KLayout and LVS-matched in netgen, each in its own sign-off configuration. The core is about 250 um wide and
+450 um tall (doc/floorplan.rst). The buffer, divider, detector and counter are not drawn.
+
+.. image:: layout.png
+
+Estimated or not verified
+-------------------------
+
+- Phase noise is a Leeson estimate from the tank's Rp and Q, the swing and each device's noise factor from
+  .noise at the operating point, plus the FM term of the varactor bias resistors. It leaves out flicker
+  up-conversion, the diode's series loss and the pair's loss in the tank's .ac.
+- The wiring between the drawn leaves (tank rails, well straps, tail strap) is an estimate from the floorplan.
+  The varactor's well resistance is an estimate from the kit's rnw, since the extraction is capacitance only.
+- The buffer, divider, detector and counter are schematics or RTL with estimated wire loads; only the four core
+  leaves are drawn and extracted. The counter went through the stock OpenROAD flow but its routed layout is not
+  part of the macro's layout.
+- The coil is a lumped model; the macro's inductance and the coil's own parasitics are not extracted.
+- The gate resistance of the pair and Magic's double count of metal4 over metal3 inside the MIM capacitors are
+  not simulated or corrected. Electromigration of the straps was not checked.
+- Mismatch was run only on the start-up bench (10 samples at tt). The crossings of process, supply, temperature
+  and passives outside the four corners ran once (doc/crossings.rst); the band overlap is missed at one of them.
+- The model starts at once when EN rises; it has no start-up transient, no phase noise and no supply
+  dependence beyond its corner's parameters.

@@ -1,0 +1,1 @@
+resynth -corner slow

@@ -2,7 +2,7 @@
 
 ALMO is a 2.4 GHz LC VCO hard macro for the local oscillator of a low-power IoT radio on sky130, at 1.8 V (1.62 to 1.98 V) from -40 to 85 C. An NMOS cross-coupled pair drives an external 2 nH differential coil. Fine tuning comes from pd2nw junction varactors, AC-coupled through MIM capacitors and biased through res_high_po, and coarse tuning from a 3-bit binary MIM band bank. A TSPC divide-by-16 gives the PLL feedback clock, an inverter buffer drives the mixer, a source-follower peak detector puts the tank amplitude on a DC pin, and a test-mode frequency counter lets a low-speed tester trim the band code.
 
-This is release 0.2. The core's four leaves (pair, mirror, varactor and bank) are drawn in Magic from the kit's device generators, DRC- and LVS-clean, and every bench of the macro simulates their extracted netlists. The buffer, divider and detector stay schematics with junction areas and estimated wire loads, and the wiring between the leaves is a labelled estimate from the floorplan in doc/floorplan.rst.
+This is release 0.3. The core's four leaves (pair, mirror, varactor and bank) are drawn in Magic from the kit's device generators, DRC- and LVS-clean, and every bench of the macro simulates their extracted netlists. The buffer, divider and detector stay schematics with junction areas and estimated wire loads, and the wiring between the leaves is a labelled estimate from the floorplan in doc/floorplan.rst. A real-number SystemVerilog model (model/almo_vco.sv) takes its per-band frequency, gain and swing from settled runs of the macro at each corner, the band trim runs on it through the counter with a 6.4 us window, and the counter has a self-checking bench, a reset test and a pass through the stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 ```
               VDD (coil centre tap)
@@ -17,37 +17,46 @@ This is release 0.2. The core's four leaves (pair, mirror, varactor and bank) ar
    |
    +-> buffer (AC-coupled self-biased inverters) -> LOP, LON (100 fF each)
    |        +-> TSPC divide-by-16 -> DIVOUT -> counter (REFCLK, WINDOW, START) -> COUNT, DONE
-   +-> peak detector (source followers) -> VPEAK
+   +-> peak detector (followers, averaged) -> VPEAK
 ```
 
 ## Results
 
-Every figure below is from one `signoff run signoff/almo.toml` of this release, in a clean clone through `.ci/run` (commit 5a611a7; an earlier clean-clone run at 8e57861 gave the same figures). The pair, mirror, varactor and bank are their extracted layouts, and the buffer, divider and detector are schematics, which is why the sign-off's own table says "on the schematic". The wiring between the leaves is the floorplan's estimate (doc/floorplan.rst). Phase noise is a Leeson estimate. The verdict was SIGNOFF OPEN: every binding row that has a bench is met at every corner, and the rows whose parts come in release 0.3 are listed in signoff/pending. Each leaf's own configuration ended in SIGNOFF PASS in the same run.
+Every figure below is from one `signoff run signoff/almo.toml --release` of this release in the work tree, the run that the datasheet (doc/datasheet.rst) names too. The pair, mirror, varactor and bank are their extracted layouts, and the buffer, divider and detector are schematics, which is why the sign-off's own table says "on the schematic". The wiring between the leaves is the floorplan's estimate (doc/floorplan.rst). Phase noise is a Leeson estimate. The model's figures compare the model with the same extracted macro. The verdict was SIGNOFF PASS: every row met at every corner, all three of the macro's planted faults caught, and nothing open under the release bars. Each leaf's own configuration ends in SIGNOFF PASS (release 0.2, unchanged since).
 
 | Row | Limit | tt | ss_cold_lv | ss_hot_hv | ff_cold_lv |
 |---|---|---|---|---|---|
 | band codes oscillating (bands) | 8 | 8 | 8 | 8 | 8 |
-| lowest frequency, GHz (bands) | at most 2.16 | 2.0025 | 1.9719 | 1.9116 | 2.1387 |
-| highest frequency, GHz (bands) | at least 2.64 | 2.7724 | 2.7755 | 2.6766 | 2.887 |
-| least band overlap, % (bands) | at least 25 | 49.31 | 30.43 | 30.76 | 37.82 |
-| trimmed VCTRL, V (trim) | 0.5 to 1.3 | 1.117 (code 3) | 0.739 (code 2) | 0.758 (code 1) | 0.857 (code 4) |
+| lowest frequency, GHz (bands) | at most 2.16 | 2.0027 | 1.9721 | 1.9117 | 2.1389 |
+| highest frequency, GHz (bands) | at least 2.64 | 2.7728 | 2.7759 | 2.677 | 2.8874 |
+| least band overlap, % (bands) | at least 25 | 49.3 | 30.41 | 30.75 | 37.83 |
+| trimmed VCTRL, V (trim) | 0.5 to 1.3 | 1.116 (code 3) | 0.738 (code 2) | 0.757 (code 1) | 0.856 (code 4) |
 | swing at 2.40 GHz, V peak differential (trim) | 0.6 to 1.2 | 0.757 | 0.740 | 0.755 | 0.798 |
-| supply current at 2.40 GHz, mA (trim) | at most 10 at tt | 7.50 | 7.04 | 7.99 | 7.08 |
+| supply current at 2.40 GHz, mA (trim) | at most 10 at tt | 7.59 | 7.12 | 8.08 | 7.17 |
 | phase noise at 1 MHz, dBc/Hz, Leeson estimate (trim) | at most -105, stretch -112 | -119.0 | -119.3 | -118.2 | -120.3 |
 | tank Rp at 2.40 GHz with the tail off, ohm differential (trim) | | 226.2 | 226.5 | 222.8 | 238.8 |
-| start-up, ns (startup, code 4, 0.9 V) | at most 300 | 107.7 | 163.1 | 128.9 | 98.7 |
-| swing with mismatch, V (startup, 10 samples at tt) | 0.6 to 1.2 | 0.674 to 0.684 | | | |
+| start-up, ns (startup, code 4, 0.9 V) | at most 300 | 108.0 | 162.6 | 128.9 | 98.8 |
+| swing with mismatch, V (startup, 10 samples at tt) | 0.6 to 1.2 | 0.674 to 0.685 | | | |
 | tank over DIVOUT frequency (divider, code 0, VCTRL = VDD) | 15.99 to 16.01 | 16.0001 | 16.0011 | 16.0001 | 16.0001 |
-| counter code error, counts (counter, tt) | -1 to 1 | -0.77 | | | |
-| detector error after a one-point trim, % (bands) | stretch, at most 10 | 19.15 | 20.06 | 14.78 | 27.43 |
+| counter code error, counts (counter, tt) | -1 to 1 | -0.78 | | | |
+| detector error after a one-point trim, % (bands) | stretch, at most 10 | 1.64 | 1.76 | 1.22 | 3.38 |
+| model frequency error at the unfitted points, worst code, % (model) | at most 1 | 0.178 | 0.076 | 0.461 | 0.072 |
+| trim on the model, code and VCTRL in V (model) | | 3, 1.113 | 2, 0.744 | 1, 0.712 | 4, 0.857 |
+| extracted macro at the model's trim point, counts from 2.40 GHz (model) | | -0.29 | +0.90 | -3.79 | +0.35 |
+| counter bench failures, 64 cases (logic, Icarus) | 0 | 0 | | | |
+| counter outputs unknown after reset (logic, Icarus) | 0 | 0 | | | |
+| routing violations, stock flow (flow) | 0 | 0 | | | |
+| worst slack, slow and fast Liberty, ns (flow) | at least 0 | 0.425, 0.201 | | | |
 | loop gain gm/2 x Rp at code 7, 0.5 V (bands; gm from the schematic) | plan: 2.5 at tt, 2 at ss_hot_hv | 2.48 | 2.68 | 1.97 | 4.10 |
-| anode shift still to come, mV (bands, own row) | at most 2 | 1.86 | 1.07 | 1.54 | 1.10 |
-| peak voltage on an off band switch, V (bands, code 0, own row) | at most 1.95 | 1.398 | 1.299 | 1.443 | 1.361 |
+| anode shift still to come, mV (bands, own row) | at most 2 | 1.85 | 1.07 | 1.54 | 1.10 |
+| peak voltage on an off band switch, V (bands, code 0, own row) | at most 1.95 | 1.398 | 1.299 | 1.443 | 1.362 |
 | estimated well resistance a side, ohm (core.spice, rnw x 2.193e-4 + 0.1) | | 0.47 | 0.54 | 0.54 | 0.40 |
 
-The detector row is a stretch row and is missed at every corner (release 0.3 takes it up). The loop gain at ss_hot_hv is just under the plan's 2, because the pair was narrowed to 170 um to win back coverage from the drawn leaves' capacitance; every row that it bears on holds there. The model, the counter's logic bench, reset test and flow, the datasheet and the faults that need them come in release 0.3. The crossings outside the four corners are in doc/crossings.rst: every row holds at them but the band overlap at ff, -40 C, 1.62 V with high capacitors (21.35%), which stands in signoff/pending.
+The detector now averages the larger tank side, so the tank's common mode at twice the frequency drops out, and an EN-low replica puts its offset reading on the zero-swing line; the stretch row is met at every corner. The loop gain at ss_hot_hv is just under the plan's 2, because the pair was narrowed to 170 um to win back coverage from the drawn leaves' capacitance; every row that it bears on holds there. The trim on the model lands within 0.1% of 2.40 GHz on the transistors at three corners and 0.40% low at ss_hot_hv, where the model's error at 0.71 V is largest. The crossings outside the four corners are in doc/crossings.rst: every row holds at them but the band overlap at ff, -40 C, 1.62 V with high capacitors (21.35%), which stands in signoff/pending.
 
 ![Band ranges at each corner](doc/bands.png)
+
+![Tuning curves of the model and the transistor runs](doc/tuning.png)
 
 ![The drawn leaves: pair, mirror, bank and varactor](doc/layout.png)
 
@@ -67,7 +76,7 @@ The detector row is a stretch row and is missed at every corner (release 0.3 tak
 | TEST_EN, RST_N, REFCLK, WINDOW[7:0], START | in | test-mode counter (rtl/almo_counter.sv) |
 | COUNT[15:0], DONE | out | DIVOUT cycles in the window, and its valid flag |
 
-EN low leaves the 200 uA reference and the detector's 30 uA sink running, so VPEAK with EN low gives the detector's offset.
+EN low leaves the 200 uA reference and the detector's sinks running and switches in the detector's offset replica, so VPEAK with EN low gives the detector's offset.
 
 ## Sign-off
 
@@ -84,7 +93,7 @@ Each drawn leaf has a configuration of its own, of kind analog, at the same four
 
 The figures are from the same clean-clone run as the results above. The mirror's row holds with almost no margin at ss_hot_hv, where 0.6 V on the tail leaves the fingers at the edge of saturation; in the oscillator the tail sits at 0.68 V or more (its operating point at ss_cold_lv).
 
-Two planted faults are patches under tests/faults/ that the sign-off applies to a copy: a gate of the pair strapped to its own drain in layout/pair.tcl, which the pair's LVS must catch, and the divider's last stage clocked from the wrong stage, which divider_top must catch.
+Four planted faults are patches under tests/faults/ that the sign-off applies to a copy: a gate of the pair strapped to its own drain in layout/pair.tcl, which the pair's LVS must catch; the divider's last stage clocked from the wrong stage, which divider_top must catch; the buffer's negative coupling capacitor wired across the tank, which moves every band of the model down and which coverage_high must catch; and the counter's Gray decode taken in the wrong bit order, which the logic bench must catch.
 
 | Bench | Kind | Figures |
 |---|---|---|
@@ -93,21 +102,33 @@ Two planted faults are patches under tests/faults/ that the sign-off applies to 
 | startup | deck, benches/startup.sp | startup_ns and swing_v from EN rising at code 4 and 0.9 V, with seeded tank noise |
 | divider | deck, benches/divider.sp | ratio of tank to DIVOUT frequency at code 0 and VCTRL = VDD |
 | counter | deck, benches/counter.sp | code_error of the counter RTL in Icarus (d_cosim), clocked by the transistor macro |
+| model | command, benches/model.py | every code at VCTRL 0.5, 0.9 and 1.3 V to fit the model (model/almo_vco.sv), and one unfitted point a code (0.7 V for even codes, 1.1 V for odd) where error_pct is judged; then the band trim on the model through the counter in Icarus, and the macro once at the trimmed code and VCTRL: trim_code, trim_vctrl_v, trim_error_counts, trim_error_pct |
+| logic | command, benches/logic.py, no corners | the counter's self-checking bench around the model (benches/counter_tb.sv, 64 cases) and its reset test (benches/counter_reset_tb.sv) in Icarus: failures, reset_unknowns |
+| flow | command, flow/flow.sh, no corners | the stock OpenROAD flow of the counter on sky130hd to the finished layout: violations, slack_slow_ns, slack_fast_ns |
 
 Each frequency run starts its varactor anodes where their net DC current is zero, because the anodes rectify the swing and settle with a 3 us time constant, far longer than a 16 ns run. Phase noise is a Leeson estimate from the tank's Rp and Q (an .ac with the tail off), the swing of the trimmed run and each device's gamma from .noise at the operating point, plus the FM term of the anode resistors' noise. It leaves out flicker up-conversion, the diode's series loss and the pair's loss in the tank .ac.
+
+## Model, counter and flow
+
+The model (model/almo_vco.sv) gives each band code the quadratic through its settled transistor runs at VCTRL 0.5, 0.9 and 1.3 V, its slope as the tuning gain and the mean swing of those runs, and toggles DIVOUT every 8 tank periods from a phase accumulator. The model bench writes its parameter file at each corner, runs the model in Icarus at one unfitted point a code and judges the frequency error there. It then trims on the model as a tester would (almo/trim.py through model/almo_tester.sv and the counter RTL, WINDOW 160 at 25 MHz, f = 16 x COUNT x f_REFCLK / WINDOW) and simulates the macro once at the trimmed code and VCTRL.
+
+The counter's bench (benches/counter_tb.sv) drives the tester pins around the model with a made-up tuning table from 1.80 to 3.00 GHz (tests/cases/logic_model.txt), since it has no corner, and checks COUNT within one count of the ideal and DONE in 64 cases: DIVOUT held during START, DIVOUT stopping inside a window, WINDOW 0, 1, 160 and 255, START inside a running window, reset inside a window, TEST_EN low, REFCLK at 25 and 10 MHz, a window across the wrap of the 16-bit count, and 40 random windows and frequencies from seed 1931. The reset test (benches/counter_reset_tb.sv) holds TEST_EN, WINDOW and DIVOUT unknown through reset and counts the bits of COUNT and DONE that are ever unknown afterwards.
+
+The counter goes through the stock OpenROAD flow on sky130hd (flow/config.mk) on a 120 x 120 um die, repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, with DIVOUT constrained at 4.0 ns (a third above its highest frequency at any corner) and REFCLK at 40 ns as asynchronous clocks. It is then timed one corner at a time in OpenSTA on the routed netlist and the flow's parasitics. Because abc maps the block against one delay target, which the REFCLK logic sets, the netlist is resynthesised at the slow corner after yosys, and flow/flow.sh proves the routed netlist equal to the RTL before it is timed. The flow's own lvs target fails on sky130hd as installed, so the run stops at the finished layout.
 
 ## Use
 
 ```
 make check      # pytest, then signoff run on every configuration in signoff/, then the pending list
+make logic      # the counter's logic bench and reset test, outside signoff
 make signoff    # build and sign off only
 make layout     # the four leaves in build/layout, and the varactor's signed-off netlist
-make plots      # doc/bands.png from the last signoff run, doc/layout.png from build/layout
+make plots      # doc/bands.png and doc/tuning.png from the last signoff run, doc/layout.png from build/layout
 make crossings  # once, outside CI: the benches at the crossings the four corners leave out
 .ci/run         # installs numpy, scipy, pytest and matplotlib, then make check, in a clean HOME
 ```
 
-The tools are ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout (for the layouts and their checks), `signoff`, and Python 3 with numpy, scipy, pytest and matplotlib; doc/plot_layout.py uses the klayout Python module. The kit is sky130A under $PDK_ROOT.
+The tools are ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout (for the layouts and their checks), Yosys, OpenROAD and OpenSTA with the stock OpenROAD flow in $FLOW_HOME (for the counter), `signoff`, and Python 3 with numpy, scipy, pytest and matplotlib; doc/plot_layout.py uses the klayout Python module. The kit is sky130A under $PDK_ROOT.
 
 | Folder | Contents |
 |---|---|
@@ -116,6 +137,8 @@ The tools are ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout (for the 
 | benches/ | ngspice decks and the Python command benches |
 | almo/ | extractors, band arithmetic, trim procedure, phase-noise estimate and the whole-macro runs |
 | rtl/ | the test-mode counter |
+| model/ | the real-number model of the tank and divider, and the tester module that takes one counter reading of it |
+| flow/ | the stock OpenROAD flow of the counter: configuration, constraints and the script that signoff runs |
 | tests/ | pytest suite; tests/cases/ holds the inputs it writes, tests/faults/ the planted faults |
 | doc/ | design review, design failures, floorplan, CPU table, crossings record, plots and their generators |
 | signoff/ | the macro's configuration, one configuration a drawn leaf, the locked limits and the pending list |
