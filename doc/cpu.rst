@@ -176,3 +176,10 @@ of its 991 s. The whole check is past the 30-minute aim of CI. The largest costs
 (about 107 minutes of CPU side by side), the bands bench at four corners twice (spec and the buffer fault), and
 the model bench (about 30 minutes of CPU). The model bench is listed before the start-up bench in
 signoff/almo.toml so that its long runs start early.
+
+After that reordering, ``.ci/run`` in a clean clone of commit c5d5e80 took 2731 s (45.5 minutes) in all: 1694 s
+for the macro's spec check and 1011 s for its faults check, with the four leaves' configurations beside it (2 to
+42 s a check, the pair's layout fault 2 s). Its figures equal those of the ``--release`` run. The run folders took
+354 to 786 s for the model bench (ss_hot_hv the longest), 354 to 625 s for bands, 310 to 390 s for start-up, 132
+to 163 s for trim, 168 s for the flow and 7 s for the logic bench. CI stays past its 30-minute aim by about
+15 minutes.

@@ -50,7 +50,7 @@ Pins
      - tank frequency divided by 16, rail to rail; holds its level while EN is low
    * - VPEAK
      - analog out
-     - DC level that rises with the tank amplitude, for a tester's voltmeter (2 pF load)
+     - DC level that rises with the tank amplitude, for a tester's voltmeter (2 pF in the benches)
    * - TEST_EN, RST_N, REFCLK, WINDOW[7:0], START
      - in
      - CMOS level, test-mode counter; REFCLK at 25 MHz or 10 MHz
@@ -91,7 +91,8 @@ Performance
 
 Every figure in this section and the next is from one ``signoff run signoff/almo.toml --release`` of release 0.3 in the work tree, on
 the extracted core, except where a row says model. The counter figures come from Icarus and the stock flow in the
-same run. Phase noise is a Leeson estimate.
+same run. A clean-clone run of ``.ci/run`` at commit c5d5e80 gave the same figures. Phase noise is a Leeson
+estimate.
 
 .. list-table::
    :header-rows: 1
@@ -364,10 +365,15 @@ Estimated or not verified
 - The buffer, divider, detector and counter are schematics or RTL with estimated wire loads; only the four core
   leaves are drawn and extracted. The counter went through the stock OpenROAD flow but its routed layout is not
   part of the macro's layout.
+- The detector's inner nodes carry no wire-load estimate (only VPEAK's route does, 5 fF in circuits/almo.spice),
+  and follower mismatch in the detector was not simulated.
 - The coil is a lumped model; the macro's inductance and the coil's own parasitics are not extracted.
 - The gate resistance of the pair and Magic's double count of metal4 over metal3 inside the MIM capacitors are
   not simulated or corrected. Electromigration of the straps was not checked.
 - Mismatch was run only on the start-up bench (10 samples at tt). The crossings of process, supply, temperature
   and passives outside the four corners ran once (doc/crossings.rst); the band overlap is missed at one of them.
+- The flow times DIVOUT and REFCLK as asynchronous clocks, so no constraint bounds the skew between the Gray
+  bits on their way to the first REFCLK flops, and the release of RST_N and TEST_EN into the DIVOUT domain is not
+  synchronised or timed. The flow's equivalence check treats the asynchronous resets as synchronous.
 - The model starts at once when EN rises; it has no start-up transient, no phase noise and no supply
   dependence beyond its corner's parameters.

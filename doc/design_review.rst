@@ -171,4 +171,5 @@ runs of the bands and trim benches on the extracted leaves, named in the README'
      - Measured before the full runs: 7.2 s a frequency run on the extracted leaves against 3.3 s on the
        schematic. The configurations run side by side. The model bench makes 24 fit runs and 8 unfitted runs
        a corner, each settled, and one run at the trimmed point.
-     - doc/cpu.rst and the clean-clone wall time.
+     - doc/cpu.rst and the clean-clone wall time: 45.5 minutes for ``.ci/run`` at commit c5d5e80 and 49.6 minutes
+       for the ``--release`` run, past the 30-minute aim (signoff/pending).

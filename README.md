@@ -22,7 +22,7 @@ This is release 0.3. The core's four leaves (pair, mirror, varactor and bank) ar
 
 ## Results
 
-Every figure below is from one `signoff run signoff/almo.toml --release` of this release in the work tree, the run that the datasheet (doc/datasheet.rst) names too. The pair, mirror, varactor and bank are their extracted layouts, and the buffer, divider and detector are schematics, which is why the sign-off's own table says "on the schematic". The wiring between the leaves is the floorplan's estimate (doc/floorplan.rst). Phase noise is a Leeson estimate. The model's figures compare the model with the same extracted macro. The verdict was SIGNOFF PASS: every row met at every corner, all three of the macro's planted faults caught, and nothing open under the release bars. Each leaf's own configuration ends in SIGNOFF PASS (release 0.2, unchanged since).
+Every figure below is from one `signoff run signoff/almo.toml --release` of this release in the work tree, the run that the datasheet (doc/datasheet.rst) names too. The pair, mirror, varactor and bank are their extracted layouts, and the buffer, divider and detector are schematics, which is why the sign-off's own table says "on the schematic". The wiring between the leaves is the floorplan's estimate (doc/floorplan.rst). Phase noise is a Leeson estimate. The model's figures compare the model with the same extracted macro. The verdict was SIGNOFF PASS: every row met at every corner, all three of the macro's planted faults caught, and nothing open under the release bars. A clean-clone run of `.ci/run` at commit c5d5e80 gave the same figures, SIGNOFF PASS on the macro and on each leaf's configuration, in 45.5 minutes.
 
 | Row | Limit | tt | ss_cold_lv | ss_hot_hv | ff_cold_lv |
 |---|---|---|---|---|---|
