@@ -165,7 +165,7 @@ with the other benches of the check beside it, were:
      - one
      - 195 s
 
-Alone on an idle machine the model bench took 5.0 minutes at tt and 10.3 minutes at ss_hot_hv
+With only two to four other runs on the machine the model bench took 5.0 minutes at tt and 10.3 minutes at ss_hot_hv
 (``signoff sim signoff/almo.toml model --corner ss_hot_hv``), and the flow about 2 minutes. Runs side by side
 slow each other: a start-up run took 460 s in the full check against 275 s in release 0.2, with the same 234 004
 points.

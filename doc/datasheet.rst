@@ -35,7 +35,7 @@ Pins
      - control voltage from the PLL loop filter, 0.5 to 1.3 V; the tank frequency rises with it
    * - IBIAS
      - analog in
-     - 200 uA into the mirror's diode device, which sits near 1.2 V
+     - 200 uA into the mirror's diode device
    * - EN
      - in
      - CMOS level; high runs the tail, buffer and divider, low stops them
@@ -332,8 +332,7 @@ The count is within one of the ideal, because the window's two samples each fall
 Trim procedure, as almo/trim.py runs it:
 
 #. Apply VDD and 200 uA on IBIAS, set EN, TEST_EN and WINDOW = 160, and pulse RST_N low.
-#. For each reading, set BAND and VCTRL, wait 20 us for the varactor anodes to settle (their bias network has a
-   time constant of about 3 us), pulse START, wait at least WINDOW + 3 REFCLK cycles until DONE is high, and read
+#. For each reading, set BAND and VCTRL, wait 20 us for the varactor anodes to settle, pulse START, wait at least WINDOW + 3 REFCLK cycles until DONE is high, and read
    COUNT.
 #. At VCTRL = 0.9 V, search the codes by bisection for the two codes whose counts lie either side of 960.
 #. On the nearer code, step VCTRL by 0.2 V toward the target and then by the secant, until COUNT is 960. If the
@@ -343,7 +342,9 @@ On the model bench of the same run the search took five counter windows at each 
 960. One transistor run of the extracted macro at each trimmed point read 2.39928 (tt), 2.40225 (ss_cold_lv),
 2.39052 (ss_hot_hv) and 2.40088 GHz (ff_cold_lv), within 0.40% of 2.40 GHz. The ss_hot_hv figure is the model's
 own error at 0.71 V, where the anodes rectify. With 20 us of settling and 6.6 us of window a reading, five
-readings take about 135 us, and the search's limit of twelve readings about 320 us.
+readings take about 135 us, and the search's limit of twelve readings about 320 us. The 20 us wait is about seven
+time constants of the anodes' bias network (about 3 us, from the bias resistor and the coupling capacitors); the
+settling after a step of BAND or VCTRL was not simulated, since the benches start each run with settled anodes.
 
 Layout
 ------

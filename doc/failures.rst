@@ -327,11 +327,12 @@ Symptom
 
 Cause
    The followers held the crest of each tank side. The tank's common mode at twice the frequency, up to about
-   0.1 V at the lowest bands, moves that crest, so the crests of codes 4 to 7 barely changed with the swing. With
+   0.1 V at the lowest bands in the saved tank waveforms of bands runs at ff_cold_lv, moves that crest, so the crests of codes 4 to 7 barely changed with the swing. With
    EN low the still followers also shared the sink that one follower carries at a time while the tank runs.
 
 Fix
    The followers now drive a small node with a 60 uA sink, so it tracks the larger tank side through the whole
    cycle. Its mean is averaged by 0.3 ns of RC and buffered onto VPEAK by a native follower, and the common mode
    averages out of that mean. EN low switches in three quarters of the sink again. The error after the one-point
-   trim fell to 1.2% to 3.4% at the four corners (bands), and the tank sees about 1 fF a side against 1.9 fF.
+   trim fell to 1.2% to 3.4% at the four corners (bands). A scratch testbench of the detector alone, driven by a
+   2.4 GHz sine, read about 1 fF a side on the tank against 1.9 fF before.
