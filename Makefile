@@ -4,13 +4,15 @@ SIGNOFF ?= signoff
 MAGIC ?= magic
 LEAVES = pair mirror varactor bank
 
-.PHONY: all build layout test logic signoff crossings check pending plots clean
+.PHONY: all build layout test logic signoff crossings bracket check pending plots clean
 
 all: build
 
 build: build/rtl/almo_counter.vvp layout
 
-layout: $(LEAVES:%=build/layout/%.gds) build/layout/varactor.spice
+EXTRACTED = pair bank varactor
+
+layout: $(LEAVES:%=build/layout/%.gds) $(EXTRACTED:%=build/layout/%.spice) build/layout/pair_low.spice
 
 # each script draws one leaf in build/layout, from the kit's device generators
 build/layout/%.gds: layout/%.tcl layout/finish.tcl
@@ -19,10 +21,16 @@ build/layout/%.gds: layout/%.tcl layout/finish.tcl
 		$(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
 
-# the varactor is signed off on magic's netlist with rs_int=0 on each diode
-build/layout/varactor.spice: build/layout/varactor.gds layout/varactor_netlist.py circuits/varactor.spice
-	$(SIGNOFF) extract -D netlist= signoff/varactor.toml varactor
-	$(PYTHON) layout/varactor_netlist.py
+# pair, bank and varactor are signed off on magic's netlist with the corrections of layout/netlist.py
+.PRECIOUS: build/extracted/%.spice
+build/extracted/%.spice: build/layout/%.gds circuits/%.spice
+	$(SIGNOFF) extract -D netlist= signoff/$*.toml $*
+
+build/layout/%.spice: build/extracted/%.spice layout/netlist.py
+	$(PYTHON) layout/netlist.py $*
+
+build/layout/pair_low.spice: build/extracted/pair.spice layout/netlist.py
+	$(PYTHON) layout/netlist.py pair --resistors low
 
 build/rtl/almo_counter.vvp: rtl/almo_counter.sv
 	mkdir -p build/rtl
@@ -57,6 +65,10 @@ signoff: build
 # once, outside CI: the crossings of process, supply, temperature and passives that the four corners leave out
 crossings: build
 	$(SIGNOFF) run crossings/crossings.toml
+
+# once, outside CI: the frequency rows with the pair's gate resistors at the low end
+bracket: build
+	$(SIGNOFF) run signoff/almo.toml --only spec -D pair_netlist=build/layout/pair_low.spice --out build/bracket
 
 check: test logic signoff pending
 

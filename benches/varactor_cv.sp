@@ -3,8 +3,8 @@ vdd vdd 0 {vdd}
 vctrl vctrl 0 0.5
 
 * well spreading resistance as the core carries it
-rwellp wellp vctrl {rnw*2.193e-4+0.1}
-rwelln welln vctrl {rnw*2.193e-4+0.1}
+rwellp wellp vctrl {rnw*4.82e-4+0.29} tc1=1.483e-3 tc2=7.824e-6
+rwelln welln vctrl {rnw*4.82e-4+0.29} tc1=1.483e-3 tc2=7.824e-6
 
 * tank pins driven differentially about the supply, 0.35 V peak a side
 vtankp drivep 0 sin({vdd} 0.35 2.4g 0 0 0)

@@ -2,24 +2,30 @@
 .subckt core TANKP TANKN VCTRL IBIAS EN BAND0 BAND1 BAND2 NBIAS VDD VSS
 xpair TANKP TANKN TAIL VSS pair
 xmirror IBIAS EN TAIL NBIAS VDD VSS mirror
-xvaractor RAILP RAILN WELLP WELLN VDD VSS varactor
+xvaractor VARP VARN WELLP WELLN VDD VSS varactor
 xbank RAILP RAILN BAND0 BAND1 BAND2 VDD VSS bank
 
 * estimated tank rails from the floorplan: met5, 15 um wide, 250 um from the pins past the
-* bank to the far end of the varactor, 0.475 ohm end to end; the charge current of the bank
-* and varactor spreads along the rail, so a third of that stands in series with them
-rrailp TANKP RAILP 0.16
-rrailn TANKN RAILN 0.16
+* bank to the far end of the varactor, 0.475 ohm end to end at 28.5 mohm/sq. the bank's charge
+* current spreads along its part, so a third of the rail stands in series with it, and the
+* varactor hangs at the far end behind all of it
+rrailp TANKP RAILP {rm5*5.61} tc1=3.5e-3
+rrailn TANKN RAILN {rm5*5.61} tc1=3.5e-3
+rvarp RAILP VARP {rm5*11.05} tc1=3.5e-3
+rvarn RAILN VARN {rm5*11.05} tc1=3.5e-3
 cwirep TANKP VSS 20f
 cwiren TANKN VSS 20f
 cwirerailp RAILP VSS 20f
 cwirerailn RAILN VSS 20f
+cwirevarp VARP VSS 20f
+cwirevarn VARN VSS 20f
 cwiret TAIL VSS 30f
 
-* estimated nwell spreading resistance of each varactor side: 38 fingers 3 um wide and 30 um
-* long, tapped on both long edges, are rnw x 3 / (12 x 30 x 38) squares, and the drawn
-* well straps add about 0.1 ohm that a capacitance-only extraction leaves out
-rwellp WELLP VCTRL {rnw*2.193e-4+0.1}
-rwelln WELLN VCTRL {rnw*2.193e-4+0.1}
+* estimated nwell resistance of each varactor side, from the drawn leaf: the open well
+* between anode and tap, and the well pinched under the p+ anode, which the kit does not
+* document, taken at twice rnw, the pessimistic end. the drawn straps and via stacks add
+* 0.29 ohm that a capacitance-only extraction leaves out. nwell's tc1 and tc2 on the whole
+rwellp WELLP VCTRL {rnw*4.82e-4+0.29} tc1=1.483e-3 tc2=7.824e-6
+rwelln WELLN VCTRL {rnw*4.82e-4+0.29} tc1=1.483e-3 tc2=7.824e-6
 
 .ends core
