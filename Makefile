@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 MAGIC ?= magic
 LEAVES = pair mirror varactor bank
 
-.PHONY: all build layout test logic signoff crossings bracket check pending plots clean
+.PHONY: all build layout test logic signoff crossings bracket gate-sections check pending plots clean
 
 all: build
 
@@ -71,6 +71,10 @@ bracket: build
 	$(SIGNOFF) run signoff/almo.toml --only spec -D pair_netlist=build/layout/pair_low.spice --out build/bracket
 
 check: test logic signoff pending
+
+# the pair's gate on the schematic: one finger's poly in ten sections against one lumped resistor (doc/gate.rst)
+gate-sections:
+	ngspice -b benches/gate_sections.sp
 
 pending:
 	@echo "signoff/pending:"

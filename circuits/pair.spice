@@ -3,7 +3,8 @@
 
 * 170 um / 0.15 um: gm about 31 mS at 2.5 mA and tt, gm/2 x Rp about 2.5 at code 7 and 0.5 V,
 * 1.97 at ss_hot_hv; every 10 um more costs about 0.2% of coverage at the top of ss_hot_hv
-* 20 fingers of 8.5 um, each fed from both ends, keep the gate resistance near 12 ohm (estimate)
+* 20 fingers of 8.5 um, each fed from both ends through pads of two licons: about 16 ohm of gate
+* resistance a side at tt (11.4 finger poly, 1.4 necks, 3.6 licons; doc/gate.rst), not in this netlist
 * junctions as drawn: each finger owns half of a 0.33 um strip on either side,
 * so ad = as = 0.165 w and pd = ps = w + 0.33 nf
 xm1 TANKP TANKN TAIL VSS sky130_fd_pr__nfet_01v8 w=170 l=0.15 nf=20

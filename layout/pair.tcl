@@ -125,6 +125,29 @@ for {set unit 0} {$unit < $fingers} {incr unit} {
     rect m1 [expr {$stub_x - 0.145}] [expr {min($y1, $y2)}] [expr {$stub_x + 0.145}] [expr {max($y1, $y2)}]
 }
 
+# second licon on each gate pad
+# the generator's licon sits on the end of the finger it pads; the second one goes into
+# the bridge over the end of the other finger, 0.07 off its axis for the poly's 0.05
+# enclosure at the bridge's far end, at the first one's height (0.19 from the diffusion).
+# li and metal1 grow over it with a second mcon, so the two licons are in parallel and
+# every finger end has one of its own: the licon share per finger goes from 1 to 1/2
+for {set unit 0} {$unit < $fingers} {incr unit} {
+    set first [gate_x [expr {2 * $unit + 1}]]
+    set second [gate_x [expr {2 * $unit + 2}]]
+    # top pad, on the first finger
+    set x [expr {$second - 0.07}]
+    rect li $first [expr {$half + 0.19}] [expr {$x + 0.165}] [expr {$half + 0.36}]
+    rect m1 $first [expr {$half + 0.16}] [expr {$x + 0.145}] [expr {$half + 0.42}]
+    rect polycont [expr {$x - 0.085}] [expr {$half + 0.19}] [expr {$x + 0.085}] [expr {$half + 0.36}]
+    rect mcon [expr {$x - 0.085}] [expr {$half + 0.19}] [expr {$x + 0.085}] [expr {$half + 0.36}]
+    # bottom pad, on the second finger: the point image
+    set x [expr {$first + 0.07}]
+    rect li [expr {$x - 0.165}] [expr {-$half - 0.36}] $second [expr {-$half - 0.19}]
+    rect m1 [expr {$x - 0.145}] [expr {-$half - 0.42}] $second [expr {-$half - 0.16}]
+    rect polycont [expr {$x - 0.085}] [expr {-$half - 0.36}] [expr {$x + 0.085}] [expr {-$half - 0.19}]
+    rect mcon [expr {$x - 0.085}] [expr {-$half - 0.36}] [expr {$x + 0.085}] [expr {-$half - 0.19}]
+}
+
 # dummy gates to the guard ring
 set left [gate_x 0]
 set right [gate_x [expr {$gates - 1}]]
