@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 MAGIC ?= magic
 LEAVES = pair mirror varactor bank
 
-.PHONY: all build layout test logic signoff crossings bracket gate-sections check pending plots clean
+.PHONY: all build layout test logic signoff crossings gate-sections check pending plots clean
 
 all: build
 
@@ -12,7 +12,7 @@ build: build/rtl/almo_counter.vvp layout
 
 EXTRACTED = pair bank varactor
 
-layout: $(LEAVES:%=build/layout/%.gds) $(EXTRACTED:%=build/layout/%.spice) build/layout/pair_low.spice
+layout: $(LEAVES:%=build/layout/%.gds) $(EXTRACTED:%=build/layout/%.spice)
 
 # each script draws one leaf in build/layout, from the kit's device generators
 build/layout/%.gds: layout/%.tcl layout/finish.tcl
@@ -29,8 +29,10 @@ build/extracted/%.spice: build/layout/%.gds circuits/%.spice
 build/layout/%.spice: build/extracted/%.spice layout/netlist.py
 	$(PYTHON) layout/netlist.py $*
 
-build/layout/pair_low.spice: build/extracted/pair.spice layout/netlist.py
-	$(PYTHON) layout/netlist.py pair --resistors low
+# the pair's gate resistors follow each corner's resistors, so it gets a netlist a corner too
+CORNERS = signoff/almo.toml crossings/crossings.toml
+build/layout/pair.spice: build/extracted/pair.spice layout/netlist.py $(CORNERS) signoff/almo.limits.toml
+	$(PYTHON) layout/netlist.py pair --corners $(CORNERS)
 
 build/rtl/almo_counter.vvp: rtl/almo_counter.sv
 	mkdir -p build/rtl
@@ -65,10 +67,6 @@ signoff: build
 # once, outside CI: the crossings of process, supply, temperature and passives that the four corners leave out
 crossings: build
 	$(SIGNOFF) run crossings/crossings.toml
-
-# once, outside CI: the frequency rows with the pair's gate resistors at the low end
-bracket: build
-	$(SIGNOFF) run signoff/almo.toml --only spec -D pair_netlist=build/layout/pair_low.spice --out build/bracket
 
 check: test logic signoff pending
 

@@ -91,3 +91,20 @@ def test_correction_larger_than_magic_fails():
 def test_diode_with_rs_int_refused():
     with pytest.raises(netlist.NetlistError, match="rs_int"):
         netlist.correct(LEAF.replace("area=90", "area=90 rs_int=0"))
+
+
+# one pair netlist a corner
+
+def test_corners_follow_include_and_resistors(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "ss_hot_hv"\nres = "high"\n')
+    configuration = tmp_path / "crossings.toml"
+    configuration.write_text(f'include = "{limits}"\n\n[[corner]]\nname = "ss_caps_low"\nres = "low"\n')
+    assert netlist.corners([str(configuration)]) == {"tt": "typical", "ss_hot_hv": "high", "ss_caps_low": "low"}
+
+
+def test_no_corners_fails(tmp_path):
+    configuration = tmp_path / "empty.toml"
+    configuration.write_text('kind = "models"\n')
+    with pytest.raises(netlist.NetlistError, match="no corners"):
+        netlist.corners([str(configuration)])
