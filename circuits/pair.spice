@@ -1,21 +1,25 @@
 * cross-coupled nmos pair
 .subckt pair TANKP TANKN TAIL VSS
 
-* 170 um / 0.15 um: gm about 31 mS at 2.5 mA and tt, gm/2 x Rp about 2.5 at code 7 and 0.5 V,
-* 1.97 at ss_hot_hv; every 10 um more costs about 0.2% of coverage at the top of ss_hot_hv
-* 20 fingers of 8.5 um, each fed from both ends through pads of two licons: about 16 ohm of gate
-* resistance a side at tt (11.4 finger poly, 1.4 necks, 3.6 licons; doc/gate.rst), not in this netlist
+* 195.2 um / 0.15 um with the 6.6 mA tail of circuits/mirror.spice, to hold the loop gain of the
+* re-centred design against the tank capacitance that the gate resistance adds: gm about 42 mS at
+* 3.3 mA and tt in the kit's model (gm/Id 12.7, moderate inversion), against 31.8 mS for the
+* 170 um of 8.5 um fingers at 2.5 mA; the macro's loop gain and coverage at this size are not run yet
+* 40 fingers of 4.88 um, each fed from both ends through pads of two licons: about 5.8 ohm of gate
+* resistance a side at tt (3.3 finger poly, 0.7 necks, 1.8 licons; doc/gate.rst), not in this netlist
+* but in the one that layout/netlist.py writes from the extraction (7.1 ohm, the high end); against
+* 20 fingers of 8.5 um it cuts what the gate adds to the pair bench's c_diff from 72 to 34 fF (tt)
 * junctions as drawn: each finger owns half of a 0.33 um strip on either side,
 * so ad = as = 0.165 w and pd = ps = w + 0.33 nf
-xm1 TANKP TANKN TAIL VSS sky130_fd_pr__nfet_01v8 w=170 l=0.15 nf=20
-+ ad=28.05 as=28.05 pd=176.6 ps=176.6
-xm2 TANKN TANKP TAIL VSS sky130_fd_pr__nfet_01v8 w=170 l=0.15 nf=20
-+ ad=28.05 as=28.05 pd=176.6 ps=176.6
+xm1 TANKP TANKN TAIL VSS sky130_fd_pr__nfet_01v8 w=195.2 l=0.15 nf=40
++ ad=32.208 as=32.208 pd=208.4 ps=208.4
+xm2 TANKN TANKP TAIL VSS sky130_fd_pr__nfet_01v8 w=195.2 l=0.15 nf=40
++ ad=32.208 as=32.208 pd=208.4 ps=208.4
 
 * end dummies of the drawn row, gate on vss and both sides on tail
 * lvs drops a dummy only when its gate is on the same net as its source and drain
-xdummy1 TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 nf=1
-+ ad=1.4025 as=2.635 pd=8.83 ps=17.62
-xdummy2 TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 nf=1
-+ ad=1.4025 as=2.635 pd=8.83 ps=17.62
+xdummy1 TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=4.88 l=0.15 nf=1
++ ad=0.8052 as=1.5128 pd=5.21 ps=10.38
+xdummy2 TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=4.88 l=0.15 nf=1
++ ad=0.8052 as=1.5128 pd=5.21 ps=10.38
 .ends pair

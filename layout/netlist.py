@@ -40,8 +40,10 @@ POLY_TC = (8.916e-4, 8.443e-7)
 LICON_TC = (1.249e-3, -6.647e-6)
 
 # layout/pair.tcl: two fingers a unit joined by poly bridges at both ends, each bridge on a pad
-# with two licons, so each finger is fed from both ends and takes half a licon's resistance. the
-# necks between finger and licons are from a finite-difference solve of the drawn poly (doc/gate.rst)
+# with two licons, so each finger is fed from both ends and every finger end has a licon of its
+# own: half a licon's resistance a finger. the necks between finger and licons are from a
+# finite-difference solve of the drawn poly (doc/gate.rst). the pads do not change with the
+# finger's width, so the solve gives the same ends for any finger width drawn
 LICON_SHARE = 0.5
 NECK_SQUARES = 0.587
 

@@ -3,13 +3,21 @@
 
 source [file join [file dirname [info script]] finish.tcl]
 
-set finger_width 8.5
-set fingers 20
+# width and finger count of each side: short fingers keep the gate resistance low
+# (doc/gate.rst), and each finger is drawn at width / fingers
+set width 195.2
+set fingers 40
 
 # two-finger units sharing a drain, in ABBA groups of four units
 if {$fingers % 4 != 0} {
     error "fingers per side must be a multiple of 4"
 }
+# the generator centres the diffusion, so each half finger must sit on the 5 nm grid
+set finger_width [expr {double($width) / $fingers}]
+if {abs($finger_width * 100 - round($finger_width * 100)) > 1e-6} {
+    error "width / fingers must be a multiple of 0.01 um"
+}
+set finger_width [format %.2f $finger_width]
 
 # gate pitch and pad offsets of the kit's generator at l = 0.15
 set pitch 0.48
