@@ -6,8 +6,9 @@
 xref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 + ad=0.725 as=0.725 pd=5.29 ps=5.29
 
-* gate filter: 6 kohm and the enable gate with 2.45 pF of MIM and about 1 pF of tail gate,
-* about 25 ns, so the tail reaches 97% of its gate voltage within about 100 ns of EN at ss;
+* gate filter: 6 kohm and the enable gate with 2.45 pF of MIM and about 1 pF of tail gate (the
+* kit's tt cgg of the 33 fingers at 1.15 V is 0.98 pF, before wiring), about 25 ns, so the tail
+* reaches 97% of its gate voltage within about 100 ns of EN at ss;
 * reference noise above 6 MHz stays off the tail
 xrf filter_in NBIAS VSS sky130_fd_pr__res_high_po w=1 l=18
 * the mim is two equal units, since the kit's generator draws at most 30 um a side
@@ -22,9 +23,11 @@ xpassn IBIAS EN filter_in VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xpassp IBIAS enb filter_in VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2
 + ad=4.96 as=2.64 pd=33.24 ps=16.66
 
-* tail: 25 x the reference, 5.0 mA
-xtail TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=125 l=1 nf=25
-+ ad=18.125 as=18.125 pd=132.25 ps=132.25
+* tail: 33 x the reference, 6.6 mA, the tail of the re-centred pair of 195 um a side
+* (circuits/pair.spice), which asked about 6.65 mA; 16 fingers on one side of the reference and
+* 17 on the other keep the reference on the middle finger of the row
+xtail TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=165 l=1 nf=33
++ ad=23.925 as=23.925 pd=174.57 ps=174.57
 
 * row dummies that keep a drain: the one that shares the reference drain strip, and the end
 * finger on the tail side; the end finger on the vss side is shorted and has no entry

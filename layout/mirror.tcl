@@ -3,13 +3,13 @@
 
 source [file join [file dirname [info script]] finish.tcl]
 
-# one row of equal fingers: dummy, 12 tail, dummy, reference, 13 tail, dummy
+# one row of equal fingers: dummy, 16 tail, dummy, reference, 17 tail, dummy
 set finger_width 5
 set finger_length 1
 set pitch 1.29
-set fingers 29
-set reference 14
-set inner_dummy 13
+set fingers 37
+set reference 18
+set inner_dummy 17
 set dummies [list 0 $inner_dummy [expr {$fingers - 1}]]
 
 # the strip nets below assume an even reference with the inner dummy on its drain side
@@ -121,13 +121,14 @@ set passp_y [expr {$device_base + 5.095}]
 set offg_y [expr {$device_base + 1.395}]
 set filter_y [expr {$device_base + 11.91}]
 
-# mim units stacked, bottom plates to vss, top plates on nbias
-set mim_x 34.6
+# mim units stacked, bottom plates to vss, top plates on nbias; the mim, the nbias stack
+# and the bus ends keep their distance from the ends of the row
+set mim_x [expr {[strip_x $fingers] + 15.895}]
 set mim_y 23.75
-set stack_x 19.5
+set stack_x [expr {[strip_x $fingers] + 0.795}]
 
 # vss bus under the row and the mim
-set bus_left -21.5
+set bus_left [expr {[strip_x 0] - 2.795}]
 set bus_right [expr {$mim_x + 13.305}]
 set bus_bottom -7.0
 set bus_top -2.95
@@ -185,8 +186,9 @@ rect m3 $strap_left [expr {$diff_bottom - 0.05}] $strap_right 2.2
 # tail gates: one metal1 bar on each side of the reference
 rect m1 [expr {[finger_x 1] - 0.48}] $pad_bottom [expr {[finger_x [expr {$inner_dummy - 1}]] + 0.48}] $pad_top
 rect m1 [expr {[finger_x [expr {$reference + 1}]] - 0.48}] $pad_bottom [expr {[finger_x [expr {$fingers - 2}]] + 0.48}] $pad_top
-# nbias leaves each bar near its middle
-foreach k {6 22} {
+# nbias leaves each bar near its middle, at the same distance either side of the reference
+set nbias_taps [list [expr {$reference - 8}] [expr {$reference + 8}]]
+foreach k $nbias_taps {
     set x [finger_x $k]
     rect m1 [expr {$x - 0.15}] $pad_bottom [expr {$x + 0.15}] [expr {$track_nbias + 0.2}]
     via via1 $x $track_nbias 0.26 0.26
@@ -211,7 +213,7 @@ rect m2 [expr {$bus_left + 0.1}] $bus_top [expr {$bus_left + 0.9}] [expr {$track
 
 # channel tracks
 rect m2 [expr {$bus_left + 0.1}] [expr {$track_vss - 0.2}] [expr {$filter_x + 1.3}] [expr {$track_vss + 0.2}]
-rect m2 [expr {[finger_x 6] - 0.3}] [expr {$track_nbias - 0.2}] $stack_x [expr {$track_nbias + 0.2}]
+rect m2 [expr {[finger_x [lindex $nbias_taps 0]] - 0.3}] [expr {$track_nbias - 0.2}] $stack_x [expr {$track_nbias + 0.2}]
 rect m2 [expr {$passn_x - 0.5}] [expr {$track_ibias - 0.2}] [expr {$ref_x + 0.2}] [expr {$track_ibias + 0.2}]
 rect m2 [expr {$passn_x - 0.1}] [expr {$track_filter - 0.2}] [expr {$filter_x + 0.25}] [expr {$track_filter + 0.2}]
 rect m2 [expr {$bus_left + 1.2}] [expr {$track_enb - 0.2}] [expr {$passp_x - 0.05}] [expr {$track_enb + 0.2}]
