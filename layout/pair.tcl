@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] finish.tcl]
 
 # width and finger count of each side: short fingers keep the gate resistance low
 # (doc/gate.rst), and each finger is drawn at width / fingers
-set width 195.2
+set width 170
 set fingers 40
 
 # two-finger units sharing a drain, in ABBA groups of four units

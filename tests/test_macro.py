@@ -73,7 +73,7 @@ def test_switch_peak_takes_worst_pair():
 def test_instance_reads_kit_device():
     kind, parameters = macro.instance("pair", "xm1")
     assert kind == "sky130_fd_pr__nfet_01v8"
-    assert "w=195.2" in parameters and "ad=" in parameters
+    assert "w=170" in parameters and "ad=" in parameters
     with pytest.raises(macro.MacroError):
         macro.instance("pair", "xm9")
 
