@@ -47,8 +47,10 @@ let step_ff = c1_ff - c0_ff
 let branch = {$code1}.yside - {$code0}.yside
 let q_bit0 = imag(branch) / real(branch)
 
-echo "diag: per side $&c0_ff fF at code 0, $&c7_ff fF at code 7"
 echo "diag: bit 0 branch q $&q_bit0 at 2.4 GHz"
 echo "step_ff = $&step_ff"
+* the whole bank a side with every switch off and every switch on, from the same runs
+echo "c_code0_ff = $&c0_ff"
+echo "c_code7_ff = $&c7_ff"
 .endc
 .end

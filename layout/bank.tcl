@@ -3,7 +3,11 @@
 
 source [file join [file dirname [info script]] finish.tcl]
 
+# one mim unit's side, the same as .param unit in circuits/bank.spice; bit 1 holds two units and
+# bit 2 four. the drawing follows it, checked from 11 to 20 um: under 11 um bit 0's switch and
+# bias resistor outgrow its single unit
 set unit_side 13.2
+if {$unit_side < 11.0} { error "bank: a $unit_side um unit is under the 11 um that bit 0's switch needs" }
 set switch_width {40 80 160}
 set finger_width 10
 set switch_length 0.15
@@ -64,6 +68,20 @@ proc via3 {x y {w 0.32} {h 0.32}} {
     rect via3 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
 }
 
+# metal1 of a strip taken off between low and high, in the loaded cell: the strip's contact
+# area stops 0.06 short and its metal1 runs on to the cut, and the local interconnect over the
+# contacts stays. a cut that ends near the strip's end takes the rest
+proc cut_strip {x low high end} {
+    set reach 0.06
+    if {$high + $reach + 0.3 > $end} { set high [expr {$end + 0.05}]; set top 0 } else { set top 1 }
+    if {$low - $reach - 0.3 < -$end} { set low [expr {-$end - 0.05}]; set bottom 0 } else { set bottom 1 }
+    box values [grid [expr {$x - 0.2}]] [grid [expr {$low - $reach}]] [grid [expr {$x + 0.2}]] [grid [expr {$high + $reach}]]
+    erase viali
+    erase metal1
+    if {$bottom} { rect metal1 [expr {$x - 0.115}] [expr {$low - $reach}] [expr {$x + 0.115}] $low }
+    if {$top} { rect metal1 [expr {$x - 0.115}] $high [expr {$x + 0.115}] [expr {$high + $reach}] }
+}
+
 proc place {cell x y {orientation ""}} {
     box values 0 0 0 0
     if {$orientation eq ""} {
@@ -100,7 +118,20 @@ device bank_divider sky130_fd_pr__res_high_po_0p35 [list l $divider_length]
 device bank_pmos sky130_fd_pr__pfet_01v8 {w 1 l 0.15}
 device bank_nmos sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15}
 
-# each switch is two mirrored halves, so both switch nodes get the same strips
+# each switch is two mirrored halves, so both switch nodes get the same strips. a node's strips
+# are joined by two metal2 straps 1.2 um tall, three via1 cuts on each strip: p on the top ends
+# of the fingers and a third as far below the middle, n at their images, so the four levels are
+# evenly spaced. where a strap crosses a strip of the other node, that strip's metal1 is cut
+# away, which takes off the overlap and the strips' side coupling there: at tt, 28 fF a side
+# less on the switch nodes and 22 fF a side less at code 0 (c_code0_ff of benches/bank_step.sp).
+# each strip then has about 2.3 instead of 1.3 ohm (local interconnect, mcon, metal1 and via1
+# along a 10 um strip), which the via2 arrays at the spines pay back. the outer straps sit on
+# the fingers' ends so that no strip keeps an end without a via; a third strap a node measured
+# 2 fF a side more for 0.13 ohm less a strip
+set pitch 0.48
+set strap_height 1.2
+set strap_outer [expr {$finger_width / 2.0 - $strap_height / 2.0 - 0.05}]
+set strap_levels [list $strap_outer [expr {-$strap_outer / 3.0}]]
 set half_fingers {}
 foreach bit {0 1 2} width $switch_width {
     set fingers [expr {round($width / $finger_width / 2.0)}]
@@ -110,6 +141,17 @@ foreach bit {0 1 2} width $switch_width {
     lappend half_fingers $fingers
     device bank_switch$bit sky130_fd_pr__nfet_01v8 \
         [list w $finger_width l $switch_length nf $fingers]
+
+    # in the cell, odd strips are crossed at the outer level above and the inner one below, even
+    # strips at their images; the outer strip at the left edge is crossed by none
+    for {set k 1} {$k <= $fingers} {incr k} {
+        set x [expr {($k - $fingers / 2.0) * $pitch}]
+        set sign [expr {$k % 2 == 1 ? 1 : -1}]
+        foreach level [lmap level $strap_levels {expr {$sign * $level}}] {
+            cut_strip $x [expr {$level - $strap_height / 2.0}] [expr {$level + $strap_height / 2.0}] \
+                [expr {$finger_width / 2.0}]
+        }
+    }
 }
 
 # generated geometry
@@ -125,7 +167,6 @@ foreach bit {0 1 2} {
     lappend half_width $x2
     set switch_height $y2
 }
-set pitch 0.48
 set ring_inset 0.265
 set bias_head [expr {$bias_length / 2.0 + 1.0}]
 set divider_head [expr {$divider_length / 2.0 + 1.0}]
@@ -169,9 +210,13 @@ foreach bit {0 1 2} count $units_per_bit {
 }
 set array_top [expr {[lindex $unit_y 2 end] + $unit_y2}]
 
-# bias resistors beside their switch; bit 0's hangs below the array
-set bias_y [list 0 [lindex $bit_y 1] [lindex $bit_y 2]]
-lset bias_y 0 [expr {min([lindex $bit_y 0], [lindex $bit_y 1] - 2.0 * $bias_y2 - 0.4)}]
+# bias resistors beside their switch, their heads and links under the top of their bit's units;
+# bit 0's hangs below the array, under bit 1's
+set bias_y {}
+foreach bit {0 1 2} {
+    lappend bias_y [expr {min([lindex $bit_y $bit], [lindex $unit_y $bit end] + $unit_y2 - $bias_head - 0.3)}]
+}
+lset bias_y 0 [expr {min([lindex $bias_y 0], [lindex $bias_y 1] - 2.0 * $bias_y2 - 0.4)}]
 
 # centre lines on metal3, band inputs and inverter outputs
 # bit 0's switch is the narrowest, so its band line takes the middle
@@ -206,9 +251,6 @@ portlabel TANKP metal5 [expr {-$rail_outer}] 0 [expr {-$rail_inner}] $array_top
 portlabel TANKN metal5 $rail_inner 0 $rail_outer $array_top
 
 # switches on the axis; the right half is the left one turned half a circle
-set strap_height [expr {0.12 * $finger_width}]
-set strap_outer [expr {0.39 * $finger_width}]
-set strap_inner [expr {0.13 * $finger_width}]
 set pad_y [expr {$finger_width / 2.0}]
 foreach bit {0 1 2} {
     set fingers [lindex $half_fingers $bit]
@@ -225,19 +267,20 @@ foreach bit {0 1 2} {
     }
     set n_strips [lmap x $p_strips {expr {-$x}}]
 
-    # straps: p at the top and below the middle, n at their images
+    # straps: p at the top and below the middle, n at their images. each runs on under the bottom
+    # plates to six via2 cuts, 0.28 ohm a node for both straps (two cuts each was 0.85 ohm)
     set via_height [expr {$strap_height - 0.2}]
     set half_strap [expr {$strap_height / 2.0}]
     set p_end [expr {[tcl::mathfunc::max {*}$p_strips] + 0.2}]
-    foreach level [list $strap_outer [expr {-$strap_inner}]] {
+    foreach level $strap_levels {
         set sy [expr {$y + $level}]
         foreach x $p_strips { via1 $x $sy 0.26 $via_height }
-        rect metal2 [expr {-$spine + 0.02}] [expr {$sy - $half_strap}] $p_end [expr {$sy + $half_strap}]
-        via2 [expr {-$spine + 0.25}] $sy 0.28 $via_height
+        rect metal2 [expr {-$spine - 0.8}] [expr {$sy - $half_strap}] $p_end [expr {$sy + $half_strap}]
+        via2 [expr {-$spine - 0.2}] $sy 1.08 $via_height
         set ny [expr {2.0 * $y - $sy}]
         foreach x $n_strips { via1 $x $ny 0.26 $via_height }
-        rect metal2 [expr {-$p_end}] [expr {$ny - $half_strap}] [expr {$spine - 0.02}] [expr {$ny + $half_strap}]
-        via2 [expr {$spine - 0.25}] $ny 0.28 $via_height
+        rect metal2 [expr {-$p_end}] [expr {$ny - $half_strap}] [expr {$spine + 0.8}] [expr {$ny + $half_strap}]
+        via2 [expr {$spine + 0.2}] $ny 1.08 $via_height
     }
 
     # gate pads alternate top and bottom (a lone finger has both); rows joined on metal1, halves on metal2
@@ -298,7 +341,7 @@ foreach bit {0 1 2} {
     foreach side {-1 1} {
         set low [expr {$head - 0.2}]
         set high [expr {$head + 0.2}]
-        foreach level [list $strap_outer [expr {-$strap_inner}]] {
+        foreach level $strap_levels {
             set strap_low [expr {$centre_y - $side * $level - $strap_height / 2.0}]
             set strap_high [expr {$strap_low + $strap_height}]
             if {$low < $strap_high + 0.3 && $high > $strap_low - 0.3} {
@@ -355,6 +398,13 @@ set east [expr {$divider_head + 1.6}]
 
 rect metal1 $vss_west [expr {$vss_y - 0.2}] [expr {$divider_head + 0.2}] [expr {$vss_y + 0.2}]
 rect metal1 -0.115 $vss_y 0.115 [expr {[lindex $bit_y 2] + $switch_height - 0.6}]
+# the tap strip on the axis leaves its metal1 out under the straps, which cross it
+foreach y $bit_y {
+    foreach level [concat $strap_levels [lmap level $strap_levels {expr {-$level}}]] {
+        set sy [expr {$y + $level}]
+        cut_strip 0 [expr {$sy - $strap_height / 2.0}] [expr {$sy + $strap_height / 2.0}] 1e3
+    }
+}
 portlabel VSS metal1 $vss_west [expr {$vss_y - 0.2}] [expr {$vss_west + 1.0}] [expr {$vss_y + 0.2}]
 rect metal1 [expr {$west_inverter - 0.3}] [expr {$vdd_bus - 0.2}] $east [expr {$vdd_bus + 0.2}]
 portlabel VDD metal1 [expr {$east - 1.0}] [expr {$vdd_bus - 0.2}] $east [expr {$vdd_bus + 0.2}]
