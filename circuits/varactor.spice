@@ -1,4 +1,4 @@
-* junction varactors, ac-coupled, anodes biased near vdd/2.9
+* junction varactors, ac-coupled, anodes biased from a vgs
 .subckt varactor TANKP TANKN WELLP WELLN VDD VSS
 
 * coupling: 16 x 29.4 um x 29.4 um, 27.7 pF a side, about 10 x the junction, so the
@@ -52,11 +52,13 @@ xdn anoden WELLN sky130_fd_pr__diode_pd2nw_05v5 area=3420 perim=2508 rs_int=0
 xrap anodep VB VSS sky130_fd_pr__res_high_po w=0.35 l=215
 xran anoden VB VSS sky130_fd_pr__res_high_po w=0.35 l=215
 
-* vb = vdd/2.9 from 2 x 107 over 112.6: a higher bias widens the cold junction's
-* swing, a lower one keeps the rectified top band's range at ss_hot_hv
+* vb from the vgs of a diode-connected nmos fed from vdd through 2 x 107, about 5 uA
 xrb1 VDD mid VSS sky130_fd_pr__res_high_po w=0.35 l=107
 xrb2 mid VB VSS sky130_fd_pr__res_high_po w=0.35 l=107
-xrb3 VB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=112.6
+* w=10 l=2 sets vb near 0.63 V at tt, with about 10 kohm of source resistance. a vgs falls
+* when slow and hot, where the top band needs more reverse bias, rises when fast and cold,
+* where the bottom band does, and hardly follows vdd as a divider did
+xvb VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1.7 pF decoupling: vb noise is common to both anodes but moves the frequency
 xcb VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 

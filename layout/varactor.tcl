@@ -10,11 +10,12 @@ set finger_width 3
 set finger_length 30
 set fingers 38
 
-# snake legs: Magic extracts 4 x 54.69 as l = 214.99, 2 x 55.52 as 107.01, 2 x 58.32 as 112.6
+# snake legs: Magic extracts 4 x 54.69 as l = 214.99, 2 x 55.52 as 107.01
 set anode_legs 4
 set anode_leg 54.69
 set divider_leg 55.52
-set lower_leg 58.32
+set bias_width 10
+set bias_length 2
 
 # floorplan: left half, mirrored for the right; y = 0 is the bottom of the diode wells
 set centre_clear 16.5
@@ -103,14 +104,17 @@ device varactor_diode sky130_fd_pr__diode_pd2nw_05v5 \
     [list w $finger_length l $finger_width nx 1 ny $fingers doverlap 1 vias 0]
 device varactor_anode sky130_fd_pr__res_high_po_0p35 [list l $anode_leg nx $anode_legs snake 1]
 device varactor_divider sky130_fd_pr__res_high_po_0p35 [list l $divider_leg nx 2 snake 1]
-device varactor_lower sky130_fd_pr__res_high_po_0p35 [list l $lower_leg nx 2 snake 1]
+# the bias nmos has its gate contact on top only, so its source leaves at the bottom, and
+# contacts on the right side of its ring, which joins the source there
+device varactor_bias sky130_fd_pr__nfet_01v8 \
+    [list w $bias_width l $bias_length nf 1 botc 0 viagr 100]
 
 # generated geometry
 lassign [cellbox varactor_unit] unit_x1 unit_y1 unit_x2 unit_y2
 lassign [cellbox varactor_diode] diode_x1 diode_y1 diode_x2 diode_y2
 lassign [cellbox varactor_anode] anode_x1 anode_y1 anode_x2 anode_y2
 lassign [cellbox varactor_divider] divider_x1 divider_y1 divider_x2 divider_y2
-lassign [cellbox varactor_lower] lower_x1 lower_y1 lower_x2 lower_y2
+lassign [cellbox varactor_bias] bias_x1 bias_y1 bias_x2 bias_y2
 set ring_inset 0.265
 set tap_inset 0.955
 set tap_edge [expr {$diode_y2 - $tap_inset}]
@@ -251,16 +255,17 @@ both metal4 $rail_x1 $sheet_bottom $rail_x2 $sheet_top
 both via4 [expr {$rail_x1 + 0.2}] [expr {$sheet_bottom + 0.2}] [expr {$rail_x2 - 0.2}] [expr {$sheet_top - 0.2}]
 both metal5 $rail_x1 $sheet_bottom [expr {$inner_x + $plate_x2}] $sheet_top
 
-# bias strip on the axis: anode resistors outside, divider between, all heads at the bottom
+# bias strip on the axis: anode resistors outside, bias nmos and divider between, all heads at the bottom
 set strip_bottom -4.5
 set gap 0.6
-set lower_x [expr {-($divider_x2 - $lower_x1 + $gap)}]
+set bias_x [expr {-($divider_x2 - $bias_x1 + $gap)}]
+set bias_y [expr {$strip_bottom - $bias_y1}]
 set divider_x 0.0
 set upper_x [expr {$divider_x2 - $divider_x1 + $gap}]
-set anode_x [expr {$lower_x + $lower_x1 - $gap - $anode_x2}]
+set anode_x [expr {$bias_x + $bias_x1 - $gap - $anode_x2}]
 place varactor_anode $anode_x [expr {$strip_bottom - $anode_y1}]
 place varactor_anode [expr {-$anode_x}] [expr {$strip_bottom - $anode_y1}] h
-place varactor_lower $lower_x [expr {$strip_bottom - $lower_y1}]
+place varactor_bias $bias_x $bias_y
 place varactor_divider $divider_x [expr {$strip_bottom - $divider_y1}]
 place varactor_divider $upper_x [expr {$strip_bottom - $divider_y1}]
 set head_y [expr {$strip_bottom + 1.91}]
@@ -279,7 +284,7 @@ foreach x [list [expr {$anode_x - $outer_leg}] [expr {$anode_x + $outer_leg}] \
     [expr {-$anode_x - $outer_leg}] [expr {-$anode_x + $outer_leg}]] {
     head $x
 }
-foreach centre [list $lower_x $divider_x $upper_x] {
+foreach centre [list $divider_x $upper_x] {
     head [expr {$centre - $inner_leg}]
     head [expr {$centre + $inner_leg}]
 }
@@ -291,10 +296,25 @@ both metal2 [expr {$anode_head - 1.35}] [expr {$head_y - 0.6}] [expr {$anode_hea
 via2 [expr {$anode_head - 1.05}] $head_y
 both metal3 [expr {$inner_x + $unit_x2}] $line_y1 [expr {$anode_head - 0.85}] $line_y2
 
-# vb: inner anode heads and the divider's lower ends on a metal2 bus
+# bias nmos as the generator draws it at w = 10, l = 2: drain strip on the left, source on the
+# right, gate pad on top, ring contacts on the right side
+set strip_offset 1.145
+set source_bottom -5.155
+set drain_top 4.845
+set pad_x 0.98
+set pad_top 5.235
+set ring_metal 1.83
+set drain_x [expr {$bias_x - $strip_offset}]
+rect metal1 [expr {$drain_x - 0.16}] $head_y1 [expr {$drain_x + 0.16}] $head_y2
+
+# gate to drain over the top left corner of the channel
+rect metal1 [expr {$drain_x - 0.115}] [expr {$bias_y + $drain_top - 0.3}] \
+    [expr {$bias_x - $pad_x + 0.08}] [expr {$bias_y + $pad_top}]
+
+# vb: inner anode heads, the nmos drain and the divider's lower end on a metal2 bus
 set vb_y1 -6.2
 set vb_y2 -5.6
-set vb_heads [list [expr {$anode_x + $outer_leg}] [expr {$lower_x - $inner_leg}] \
+set vb_heads [list [expr {$anode_x + $outer_leg}] $drain_x \
     [expr {$divider_x - $inner_leg}] [expr {-$anode_x - $outer_leg}]]
 foreach x $vb_heads {
     box values [grid [expr {$x - 0.13}]] [grid [expr {$head_y - 0.9}]] [grid [expr {$x + 0.13}]] [grid [expr {$head_y + 0.9}]]
@@ -307,13 +327,14 @@ rect metal2 [expr {[lindex $vb_heads 0] - 0.16}] $vb_y1 [expr {[lindex $vb_heads
 rect metal1 [expr {$divider_x + $inner_leg}] [expr {$head_y - 0.3}] [expr {$upper_x - $inner_leg}] [expr {$head_y + 0.3}]
 textlabel mid metal1 [expr {$divider_x + 1.0}] [expr {$head_y - 0.3}] [expr {$upper_x - 1.0}] [expr {$head_y + 0.3}]
 
-# vss and vdd leave at the bottom edge; the vss head also ties its own ring
-set vss_x [expr {$lower_x + $inner_leg}]
+# vss and vdd leave at the bottom edge; the nmos source also ties its own ring, below and at the side
+set vss_x [expr {$bias_x + $strip_offset}]
 set vdd_x [expr {$upper_x + $inner_leg}]
-rect metal1 [expr {$vss_x - 0.16}] $edge [expr {$vss_x + 0.16}] $head_y2
+rect metal1 [expr {$vss_x - 0.16}] $edge [expr {$vss_x + 0.16}] [expr {$bias_y + $source_bottom + 0.3}]
 rect metal1 [expr {$vdd_x - 0.16}] $edge [expr {$vdd_x + 0.16}] $head_y2
 rect viali [expr {$vss_x - 0.085}] [expr {$strip_bottom + $ring_inset - 0.085}] \
     [expr {$vss_x + 0.085}] [expr {$strip_bottom + $ring_inset + 0.085}]
+rect metal1 $vss_x [expr {$strip_bottom + 0.15}] [expr {$bias_x + $ring_metal}] [expr {$strip_bottom + 0.6}]
 
 # decoupling mim at the top of the strip, bottom plate to vss
 set cb_y [expr {$diode_y + $diode_y2 - 1.0 - $unit_y2}]
@@ -321,7 +342,7 @@ place varactor_unit 0 $cb_y
 set cb_mim_bottom [expr {$cb_y - $unit_side / 2.0}]
 
 # vb riser on metal3 between the strip's rings, stepping to metal4 1.34 um short of the mim
-set riser_x [expr {($anode_x + $anode_x2 + $lower_x + $lower_x1) / 2.0}]
+set riser_x [expr {($anode_x + $anode_x2 + $bias_x + $bias_x1) / 2.0}]
 set landing [expr {$cb_mim_bottom - 1.34 - 0.3}]
 rect metal3 [expr {$riser_x - 0.3}] $vb_y1 [expr {$riser_x + 0.3}] [expr {$landing + 0.25}]
 rect via2 [expr {$riser_x - 0.14}] [expr {($vb_y1 + $vb_y2) / 2.0 - 0.14}] \
@@ -331,11 +352,11 @@ rect metal4 [expr {$riser_x - 0.4}] [expr {$landing - 0.2}] [expr {$riser_x + 0.
 
 # vss: substrate rings of the strip joined over their tops, a metal2 spine to the top line
 set spine_x [expr {-$riser_x}]
-set vss_line [expr {$strip_bottom + max($anode_y2 - $anode_y1, $divider_y2 - $divider_y1, $lower_y2 - $lower_y1) + 1.0}]
+set vss_line [expr {$strip_bottom + max($anode_y2 - $anode_y1, $divider_y2 - $divider_y1, $bias_y2 - $bias_y1) + 1.0}]
 foreach {centre x1 x2 y2} [list \
     $anode_x $anode_x1 $anode_x2 $anode_y2 \
     [expr {-$anode_x}] $anode_x1 $anode_x2 $anode_y2 \
-    $lower_x $lower_x1 $lower_x2 $lower_y2 \
+    $bias_x $bias_x1 $bias_x2 $bias_y2 \
     $divider_x $divider_x1 $divider_x2 $divider_y2 \
     $upper_x $divider_x1 $divider_x2 $divider_y2] {
     set ring [expr {$strip_bottom + 2.0 * $y2 - $ring_inset}]
@@ -344,6 +365,8 @@ foreach {centre x1 x2 y2} [list \
     rect metal1 [expr {$centre - $reach - 0.06}] [expr {$ring - 0.115}] [expr {$centre + $reach + 0.06}] [expr {$vss_line + 0.3}]
 }
 rect metal1 [expr {$anode_x - 1.6}] [expr {$vss_line - 0.3}] [expr {-$anode_x + 1.6}] [expr {$vss_line + 0.3}]
+set bias_ring [expr {$strip_bottom + 2.0 * $bias_y2 - $ring_inset}]
+rect metal1 $bias_x [expr {$bias_ring - 0.115}] [expr {$bias_x + $ring_metal}] [expr {$bias_ring + 0.115}]
 set top_line1 [expr {$diode_y + $diode_y2 - $ring_inset - 0.115}]
 set top_line2 [expr {$diode_y + $diode_y2 + 0.8}]
 rect metal2 [expr {$spine_x - 0.3}] [expr {$vss_line - 0.3}] [expr {$spine_x + 0.3}] [expr {$top_line2 - 0.2}]
@@ -381,4 +404,4 @@ textlabel vb metal2 -1.0 $vb_y1 1.0 $vb_y2
 select top cell
 puts "varactor: [cellbox varactor] um"
 load varactor
-finish varactor {varactor_unit varactor_diode varactor_anode varactor_divider varactor_lower}
+finish varactor {varactor_unit varactor_diode varactor_anode varactor_divider varactor_bias}
