@@ -317,7 +317,7 @@ def settled(kit, name, code, vctrl, tolerance=2e-3, max_runs=10, detector=False,
             weights[other] *= 0.5
         last_side = side
 
-        # below the balance only the resistor pulls, so 200 kohm bounds the shift still to come; above
+        # below the balance only the resistor pulls, so its value bounds the shift still to come; above
         # it the junctions conduct harder than the secant across the bracket says
         slope = -1 / kit.anode_resistance
         if below is not None and above is not None:

@@ -44,13 +44,15 @@ xcn16 TANKN anoden sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 * add about 9 fF each from anode to well, so fewer fingers buy the top band
 * its frequency and more buy the top two bands their overlap at ss_hot_hv
 * rs_int=0: the kit's series resistance is under a nanoohm, and the internal node it makes
-* leaves an anode fed through 200 kohm with no solvable operating point
+* leaves an anode fed through 50 kohm with no solvable operating point
 xdp anodep WELLP sky130_fd_pr__diode_pd2nw_05v5 area=3420 perim=2508 rs_int=0
 xdn anoden WELLN sky130_fd_pr__diode_pd2nw_05v5 area=3420 perim=2508 rs_int=0
 
-* anode bias: 200 kohm keeps the fm noise corner near 70 kHz
-xrap anodep VB VSS sky130_fd_pr__res_high_po w=0.35 l=215
-xran anoden VB VSS sky130_fd_pr__res_high_po w=0.35 l=215
+* anode bias: 50 kohm a side (57 kohm at ss_hot_hv) into vb's 10 kohm, so the anodes' common mode
+* (2 x 30 to 35 pF through about 36 kohm) settles in a few us where 200 kohm into a 69 kohm divider
+* took about 10 us (doc/settling.rst). their fm term stays more than 6 db under the leeson term
+xrap anodep VB VSS sky130_fd_pr__res_high_po w=0.35 l=49.31
+xran anoden VB VSS sky130_fd_pr__res_high_po w=0.35 l=49.31
 
 * vb from the vgs of a diode-connected nmos fed from vdd through 2 x 107, about 5 uA
 xrb1 VDD mid VSS sky130_fd_pr__res_high_po w=0.35 l=107

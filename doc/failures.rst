@@ -336,3 +336,41 @@ Fix
    averages out of that mean. EN low switches in three quarters of the sink again. The error after the one-point
    trim fell to 1.2% to 3.4% at the four corners (bands). A scratch testbench of the detector alone, driven by a
    2.4 GHz sine, read about 1 fF a side on the tank against 1.9 fF before.
+
+Swing under its limit with the tank's losses in
+-----------------------------------------------
+
+Symptom
+   With the pair's gate resistance, the varactor's well at its pessimistic estimate, the varactor behind the whole
+   tank rail and the MIM correction in the netlist, the trim's swing at 2.40 GHz fell to 0.538 V at ss_hot_hv
+   (limit 0.6) and the start-up bench's ten mismatch samples at tt to 0.574 to 0.583 V.
+
+Cause
+   The tank's Rp with the tail off fell from 223 to 168 ohm at ss_hot_hv, mostly from the well (1.27 ohm a side
+   behind about 22 ohm of varactor reactance) and the rail, and the 5 mA tail drives that Rp into a swing near
+   I x Rp.
+
+Fix
+   The tail went to 6.6 mA (33 times the reference), which leaves 9.24 mA at tt. The pair kept 170 um but on 40
+   fingers of 4.25 um, whose gate resistance is a third of the 20 fingers' and whose model bin gives about 10%
+   more gm, so the loop gain at ss_hot_hv rose from 1.68 to 2.14 without more tank capacitance. The trim's swing
+   is now 0.76 to 0.97 V over the corners (``signoff sim signoff/almo.toml trim``).
+
+Coverage window short of its room with the losses in
+----------------------------------------------------
+
+Symptom
+   With the losses in, f_high at ss_hot_hv was 2.6557 GHz and f_low at ff_cold_lv 2.1435 GHz, inside the limits
+   but short of 1% of room at each (2.667 and 2.138 GHz).
+
+Cause
+   The gate resistance adds about 70 fF of differential capacitance to the tank through the pair's gate delay,
+   which lowers the top band most. VB = VDD/2.9 was highest at ss_hot_hv and lowest at ff_cold_lv, the opposite
+   of what the two coverage limits need, so the supply spread narrowed the window by itself.
+
+Fix
+   Short gate fingers took 36 fF off the pair's differential capacitance, cutting the bank's switch strips under
+   the other node's straps took 22.5 fF a side off code 0, and VB now comes from the VGS of a diode-connected
+   nfet fed from VDD through 214 um of res_high_po. That VGS falls slow and hot and rises fast and cold, so VB is
+   0.618 V at ss_hot_hv and 0.657 V at ff_cold_lv against 0.683 and 0.559 V from the divider. Together f_high at
+   ss_hot_hv is 2.691 GHz and f_low at ff_cold_lv 2.127 GHz (``signoff sim signoff/almo.toml bands``).

@@ -10,9 +10,9 @@ set finger_width 3
 set finger_length 30
 set fingers 38
 
-# snake legs: Magic extracts 4 x 54.69 as l = 214.99, 2 x 55.52 as 107.01
-set anode_legs 4
-set anode_leg 54.69
+# snake legs: Magic extracts 2 x 26.67 as l = 49.31, 2 x 55.52 as 107.01
+set anode_legs 2
+set anode_leg 26.67
 set divider_leg 55.52
 set bias_width 10
 set bias_length 2
@@ -167,8 +167,9 @@ for {set row 1} {$row < $fingers} {incr row} {
     both via2 [expr {$bus_out + 0.3}] [expr {$y - 0.8}] [expr {$outer - 0.3}] [expr {$y + 0.8}]
     both metal3 [expr {$bus_out + 0.25}] [expr {$y - 0.9}] [expr {$outer - 0.25}] [expr {$y + 0.9}]
     both via3 [expr {$bus_out + 0.35}] [expr {$y - 0.7}] [expr {$outer - 0.35}] [expr {$y + 0.7}]
-    both metal4 [expr {$bus_out + 0.2}] [expr {$y - 0.9}] [expr {$outer - 0.2}] [expr {$y + 0.9}]
-    both via4 [expr {$bus_out + 0.35}] [expr {$y - 0.7}] [expr {$outer - 0.35}] [expr {$y + 0.7}]
+    # two via4 cuts a row, one above the other
+    both metal4 [expr {$bus_out + 0.2}] [expr {$y - 1.45}] [expr {$outer - 0.2}] [expr {$y + 1.45}]
+    both via4 [expr {$bus_out + 0.35}] [expr {$y - 1.45}] [expr {$outer - 0.35}] [expr {$y + 1.45}]
 }
 # the inner stack keeps its metal3 1.34 um clear of the decoupling mim
 set stack_x2 [expr {$bus_in - 0.6}]
@@ -271,7 +272,8 @@ place varactor_divider $upper_x [expr {$strip_bottom - $divider_y1}]
 set head_y [expr {$strip_bottom + 1.91}]
 set head_y1 [expr {$head_y - 1.05}]
 set head_y2 [expr {$head_y + 1.05}]
-set outer_leg 1.245
+# heads of a snake of n legs lie 0.83 (n - 1) / 2 from its centre
+set outer_leg [expr {0.83 * ($anode_legs - 1) / 2.0}]
 set inner_leg 0.415
 
 # the snake generator leaves its heads on local interconnect: contacts and metal1 pads
