@@ -38,9 +38,9 @@ inoise tankp tankn dc 0 trrandom(2 {noise_hold} 0 {noise_rms} 0)
 
 .control
 save v(vdd) v(tankp) v(tankn) v(en) v(vpeak)
-* 900 ns: at ss_hot_hv the peak settles within 0.05% only after about 850 ns, and a final
-* peak read early moves the 90% point forward by several ns
-tran 10p 900n 0 5p
+* 600 ns: the peak settles with a time constant of about 36 ns and is within 0.01% of its final value by
+* about 430 ns at the slowest corner (ss_cold_lv), so 600 ns leaves about five time constants for netlist changes
+tran 10p 600n 0 5p
 
 let diff = v(tankp) - v(tankn)
 let stop = time[length(time) - 1]
@@ -104,7 +104,9 @@ if final lt 0.1
   quit 1
 end
 let drift = (final - earlier) / final * 100
-if abs(drift) gt 0.1
+* with a 36 ns time constant a drift of 0.03% over 50 ns leaves about 0.01% still to come; a peak read
+* 0.035% low moved the 90% point by a tank cycle (0.46 ns at ss_hot_hv); settled runs drift by 0.013% at most
+if abs(drift) gt 0.03
   echo "error: the peak still moves $&drift % in the last 50 ns, so the run is too short"
   quit 1
 end

@@ -183,3 +183,89 @@ for the macro's spec check and 1011 s for its faults check, with the four leaves
 354 to 786 s for the model bench (ss_hot_hv the longest), 354 to 625 s for bands, 310 to 390 s for start-up, 132
 to 163 s for trim, 168 s for the flow and 7 s for the logic bench. CI stays past its 30-minute aim by about
 15 minutes.
+
+Start-up run length
+-------------------
+
+The start-up bench ran 900 ns at 5 ps. After the tail bias arrives the peak settles with a time constant of about
+36 ns (29 ns at tt): the mean crest over 10 ns windows of the 900 ns runs came within 0.01% of its mean over 600 to
+900 ns by about 285 ns at ff_cold_lv, 330 ns at tt, 400 ns at ss_hot_hv and 430 ns at ss_cold_lv (0.05% by about
+370 ns there), and then ripples by about 0.005% with the tank noise. The run is now 600 ns, which leaves about five
+time constants past the slowest corner's 0.01% point for later netlist changes. The settledness check still reads
+the final peak in the last 10 ns and fails the bench when it differs from the one 50 ns earlier, now by more than
+0.03% (it was 0.1%): with a 36 ns time constant that leaves about 0.01% still to come, while a peak read 0.035% low
+(the 350 ns end at ss_hot_hv) moves startup_ns by a tank cycle, 0.46 ns. Read at ends from 500 to 900 ns, the
+four corners drift by 0.013% at most.
+
+Each run below is ``signoff sim signoff/almo.toml startup --corner CORNER --samples 0 -j 1 --out
+build/signoff/startupLENGTH_CORNER`` under ``/usr/bin/time``, at commit ab67320 with the deck's length as shown, on the
+extracted leaves, two runs at a time beside other work (load 8 to 21 on 8 cores). The figures are the run logs'
+(six digits); CPU is user and system time of the whole command, which includes about 10 to 15 s of signoff's own
+extraction and setup. Points: 234 004 at 900 ns, 156 004 at 600 ns at every corner, in proportion to the length,
+so the step is set by the 5 ps bound and the noise source's 50 ps holds, not by the truncation error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - startup_ns, 900 ns
+     - startup_ns, 600 ns
+     - swing_v, 900 ns
+     - swing_v, 600 ns
+     - CPU s, 900 ns
+     - CPU s, 600 ns
+   * - tt
+     - 108.013
+     - 108.013
+     - 0.678847
+     - 0.678843
+     - 313
+     - 197
+   * - ss_cold_lv
+     - 162.595
+     - 162.595
+     - 0.638716
+     - 0.638747
+     - 293
+     - 191
+   * - ss_hot_hv
+     - 128.889
+     - 128.889
+     - 0.602781
+     - 0.602821
+     - 314
+     - 193
+   * - ff_cold_lv
+     - 98.8292
+     - 98.8292
+     - 0.798978
+     - 0.798982
+     - 309
+     - 204
+
+startup_ns is unchanged at every corner to the digits signoff prints (five significant: 0.01 ns, 0.001 ns below
+100 ns) and beyond: the 90% crossing falls in the same tank cycle. swing_v moves by 4e-5 V at most, within the 0.001 V to which the README
+and datasheet round it but not within the fifth digit signoff prints (1e-5 V): that digit is window ripple, not
+settling, since the same 900 ns run read at 850 ns gives 0.602824 V at ss_hot_hv against 0.602781 V at its end.
+The four corners took 1228 CPU seconds at 900 ns and 785 s at 600 ns, 36% less; a release check runs the deck 14
+times (four corners and ten mismatch samples at tt). The ngspice wall times, from each run folder's run.sp to the
+end of its run.log, were 436, 314, 436 and 330 s at 900 ns and 278, 193, 273 and 204 s at 600 ns in the table's
+order, with the load beside them changing from run to run.
+
+A 10 ps maximum step was tried on copies of the 600 ns deck, run with ngspice alone at tt and ss_hot_hv: 96 005
+points and 137 s of CPU, but swing_v fell by 0.0022 V at both corners (the crests are read from the points, and
+10 ps is a 24th of a tank period) and startup_ns at ss_hot_hv moved a cycle to 128.497 ns, so the step stays 5 ps.
+The run saves five vectors, all of whose points the crest and crossing measures read, so the saved data were left
+as they are.
+
+The ten mismatch samples at tt, ``signoff sim signoff/almo.toml startup --corner tt -j 2`` on the 600 ns deck, gave
+startup_ns 107.25 to 108.72 ns and swing_v 0.67438 to 0.68474 V, which round to release 0.3's 0.674 to 0.685 V, with
+drifts of 0.0098% at most; the samples and the nominal run took 2123 CPU seconds, about 193 s a run. Samples 3
+(lowest swing) and 10 (largest drift), rerun at 900 ns with ngspice alone, gave the same startup_ns (108.722 and
+107.490 ns) and swing_v 0.674368 and 0.684780 V against 0.674380 and 0.684739 V at 600 ns.
+
+At tt the divider bench, 66 ns at 5 ps (13 207 points), took 26 CPU seconds, and the counter bench, 545 ns at 5 ps
+with the counter in Icarus (109 192 points), took 171 s. Neither run is much longer than its figure needs: the
+divider reads nine output edges after its 8 ns settling time, which end by 62 ns even with the tank at 2.68 GHz
+(code 0 at ss_hot_hv is at least that), and the counter's DONE rises at the reference edge of 530 ns (START at
+25 ns, two synchroniser edges, then ten window cycles from 130 ns), with the code read 5 ns later.

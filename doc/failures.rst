@@ -136,8 +136,9 @@ Cause
 Fix
    The filter resistor is now 6 kohm in series with the enable gate described below, about 25 ns with the tail's
    gate. The start-up run is 900 ns long and fails when the final peak still moves more than 0.1% over its last
-   50 ns. A first enable gate with a 4 um pmos added several kohm at ss_cold_lv, where its nmos half is off, and
-   start-up there went back to 272 ns; at 16 um it reads 155 ns.
+   50 ns (since cut to 600 ns with a 0.03% limit: doc/cpu.rst). A first enable gate with a 4 um pmos added
+   several kohm at ss_cold_lv, where its nmos half is off, and start-up there went back to 272 ns; at 16 um it
+   reads 155 ns.
 
 Buffer first stage at L = 0.15 um
 ---------------------------------
