@@ -23,8 +23,8 @@ xpassn IBIAS EN filter_in VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xpassp IBIAS enb filter_in VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2
 + ad=4.96 as=2.64 pd=33.24 ps=16.66
 
-* tail: 33 x the reference, 6.6 mA, the tail of the re-centred pair of 195 um a side
-* (circuits/pair.spice), which asked about 6.65 mA; 16 fingers on one side of the reference and
+* tail: 33 x the reference, 6.6 mA, for the swing with the tank's losses in (about 0.66 V at the
+* start-up point at ss_hot_hv needs about 6.65 mA); 16 fingers on one side of the reference and
 * 17 on the other keep the reference on the middle finger of the row
 xtail TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=165 l=1 nf=33
 + ad=23.925 as=23.925 pd=174.57 ps=174.57

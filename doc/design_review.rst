@@ -81,7 +81,13 @@ release that will.
      - The trim secant can leave 0.5 to 1.3 V on the code nearest at 0.9 V.
      - minor
      - Fall back to the neighbouring code.
-     - tests/test_trim.py covers each branch; trim runs at every corner.
+     - tests/test_trim.py reaches the direct hit, the hit at the start point, the neighbour in either direction,
+       targets above and below every band and in a gap, the run budget and codes that do not oscillate in the
+       search (traced line by line with Python's trace module). It does not reach a reading that is not finite,
+       an empty code list, a start outside the range, a code that stops oscillating at its start point or at a
+       secant point, the second point clamped onto the first, equal readings, a frequency that falls with VCTRL
+       or a secant that does not converge, and the model tester class is reached only by the model bench.
+       Release 0.6 adds those cases (R-21). trim runs at every corner.
    * - A
      - Frequency runs start from the DC point, but the anodes rectify the swing and settle over about 3 us. At
        ss_hot_hv, code 0 and 0.5 V the anodes move about 0.2 V, so a 16 ns run reads too low a frequency.
@@ -173,3 +179,118 @@ runs of the bands and trim benches on the extracted leaves, named in the README'
        a corner, each settled, and one run at the trimmed point.
      - doc/cpu.rst and the clean-clone wall time: 45.5 minutes for ``.ci/run`` at commit c5d5e80 and 49.6 minutes
        for the ``--release`` run, past the 30-minute aim (signoff/pending).
+
+Review of release 0.3
+---------------------
+
+Release 0.3 was read against the drawn leaves, and the losses it left out were measured from them. The findings
+and what covers each are below. Rows that releases 0.5 and 0.6 cover say so. The figures come from the runs
+named in doc/losses.rst, on the extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-9
+     - The varactor's well is 1.6 to 2.5 times core.spice's estimate, and the estimate had no temperature
+       coefficient.
+     - blocks swing
+     - rnw x 4.82e-4 + 0.29 ohm a side with the nwell's tc1 and tc2, the pinched well at twice rnw until the kit
+       documents it; a second via4 in each outer well stack.
+     - trim and startup at every corner on that netlist (doc/losses.rst); the trim's swing is 0.76 V or more.
+   * - R-10
+     - The varactor hangs at the far end of the tank rail, behind 0.475 ohm and not 0.16.
+     - blocks swing
+     - A second rail resistor of rm5 x 11.05 to the varactor, both with metal5's tc1, until the core is drawn.
+     - the same runs; the drawn rails in release 0.5.
+   * - R-11
+     - Magic counts each MIM unit's plates twice, so the band step and code 7 carry capacitance that does not
+       exist.
+     - blocks coverage_low
+     - layout/netlist.py removes 84.03 aF/um^2 over each unit's capm contact from the capacitance between its
+       plates, in the bank's and the varactor's netlists.
+     - tests/test_netlist.py; bank_step at every corner (313.0 fF at tt against 331.5 fF on the schematic, the
+       difference being the drawn switch wiring, doc/losses.rst); bands at every corner.
+   * - R-12
+     - The pair's gate resistance, 20.5 ohm a device, is simulated nowhere, and its delay lowers every band.
+     - blocks coverage_high
+     - A second licon on each gate pad, then 40 fingers of 4.25 um; a resistor a finger in the pair's netlist,
+       one netlist a corner at that corner's resistors (5.4 ohm a side at tt).
+     - tests/test_netlist.py; ``make gate-sections`` (doc/gate.rst); bands at every corner.
+   * - R-13
+     - The anodes settle through 200 kohm into a 69 kohm divider, about 10 us, and the trim's wait was never
+       simulated.
+     - blocks settled trim and PLL lock
+     - 50 kohm anodes and VB from a VGS with about 10 kohm of source resistance; the FM term stays 7 dB or more
+       under the Leeson term.
+     - ``make settling`` (doc/settling.rst), and the trim's FM term at every corner.
+   * - R-14
+     - VB follows VDD, so supply pushes the frequency.
+     - serious for a PLL user
+     - VB now comes from a VGS, which hardly follows VDD; the pushing is measured in release 0.6.
+     - release 0.6.
+   * - R-15
+     - The LO buffer's duty and high level at ss_cold_lv.
+     - degrades the mixer drive
+     - Sized for ss_cold_lv in release 0.5.
+     - release 0.5.
+   * - R-16
+     - Clock feedthrough takes the first TSPC stage's nodes past 1.95 V.
+     - device reliability
+     - Release 0.5.
+     - release 0.5.
+   * - R-17
+     - The counter reads WINDOW two REFCLK edges after START.
+     - wrong count with DONE
+     - Release 0.6.
+     - release 0.6.
+   * - R-18
+     - TEST_EN changing inside a window gives a wrong count with DONE.
+     - wrong count with DONE
+     - Release 0.6.
+     - release 0.6.
+   * - R-19
+     - The flow times only the hot slow library.
+     - false pass of flow_slack
+     - Release 0.6.
+     - release 0.6.
+   * - R-20
+     - The model is judged at one unfitted VCTRL a code and its swing never.
+     - weak evidence for model_agreement
+     - Release 0.6.
+     - release 0.6.
+   * - R-21
+     - The trim tests miss branches of almo/trim.py (listed in DR-9's row).
+     - latent trim error
+     - Release 0.6.
+     - release 0.6.
+   * - P-1
+     - The plan's first levers for room move coverage the wrong way.
+     - blocks coverage
+     - The coupling MIM kept at 16 units of 29.4 um a side; the levers measured one by one in doc/losses.rst,
+       of which short gate fingers, the bank's switch strips and VB from a VGS were spent, and the tail at
+       6.6 mA for swing.
+     - bands at the four corners and ``make crossings`` on the release 0.4 netlist (doc/crossings.rst).
+   * - P-2
+     - Magic's resistance extraction lumps each pair finger's gate at its middle, 2.4 times the real value.
+     - false pass of coverage_low
+     - The gate resistance written into the pair's own netlist from the drawn geometry, one resistor a finger.
+     - tests/test_netlist.py (one 8.5 um finger 228 ohm of poly, twice the width twice the poly); the gate
+       sections deck, where the lumped resistor gives the ten-section finger's transconductance within 0.1%
+       and its delay within 1%.
+   * - P-3
+     - A drawn core whose schematic keeps the well and rail estimates fails LVS.
+     - blocks lvs
+     - Release 0.5.
+     - release 0.5.
+   * - P-4
+     - CI within 30 minutes has no cut behind it.
+     - CI over its aim
+     - The start-up runs cut from 900 to 600 ns with a tighter settledness check; the cost a point of the new
+       netlist measured first (doc/cpu.rst).
+     - the clean-clone time of release 0.4 in doc/cpu.rst; the rest in release 0.5.
