@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 MAGIC ?= magic
 LEAVES = pair mirror varactor bank
 
-.PHONY: all build layout test logic signoff crossings gate-sections check pending plots clean
+.PHONY: all build layout test logic signoff crossings settling gate-sections check pending plots clean
 
 all: build
 
@@ -67,6 +67,14 @@ signoff: build
 # once, outside CI: the crossings of process, supply, temperature and passives that the four corners leave out
 crossings: build
 	$(SIGNOFF) run crossings/crossings.toml
+
+# once, outside CI: one long run at ss_hot_hv of the anodes' settling after EN and after a band change,
+# recorded in doc/settling.rst and doc/settling.png
+SETTLING_RUN = build/signoff/settling/spec/settling/ss_hot_hv
+
+settling: layout
+	$(SIGNOFF) sim settling/settling.toml settling --corner ss_hot_hv --out build/signoff/settling
+	$(PYTHON) doc/plot_settling.py $(SETTLING_RUN)/settling.csv
 
 check: test logic signoff pending
 

@@ -269,3 +269,25 @@ with the counter in Icarus (109 192 points), took 171 s. Neither run is much lon
 divider reads nine output edges after its 8 ns settling time, which end by 62 ns even with the tank at 2.68 GHz
 (code 0 at ss_hot_hv is at least that), and the counter's DONE rises at the reference edge of 530 ns (START at
 25 ns, two synchroniser edges, then ten window cycles from 130 ns), with the code read 5 ns later.
+
+Release 0.4 netlist
+-------------------
+
+The cost a point of a 16 ns frequency run (code 0, 0.5 V, tt, 3 208 points) was read with ``/usr/bin/time`` on a
+deck that signoff had written, run with ngspice alone beside two or three other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - CPU a run
+     - Cost a point
+   * - release 0.3's design with the losses in (commit 4c9c39a, 20 pair fingers a side)
+     - 5.2 s
+     - 1.6 ms
+   * - release 0.4 (40 pair fingers a side, 82 pair devices with their gate resistors)
+     - 6.0 s
+     - 1.9 ms
+
+Release 0.3's leaves were measured at about 2.2 ms a point on a busier machine, so the losses themselves cost
+little. The pair's extra fingers cost about 15% a point.

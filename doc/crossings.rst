@@ -9,10 +9,9 @@ capacitors, fast transistors with high ones). The configuration is crossings/cro
 extracted pair, mirror, varactor and bank, as in signoff/almo.toml; the buffer, divider and detector are
 schematics.
 
-The figures below come from one ``signoff run crossings/crossings.toml`` of the committed design, except the trim
-row at ff_caps_high. There the trim bench stopped, because its first run at 0.9 V already hit 2.40 GHz and left
-one point for the tuning gain. The bench now takes a second point 50 mV away, and that row comes from the mended
-bench run alone at ff_caps_high, outside signoff, with the header and netlist that signoff had written.
+The figures below come from one ``signoff run crossings/crossings.toml`` (``make crossings``) of release 0.4 in the
+work tree, which ended in SIGNOFF PASS, on the extracted leaves with the pair's gate resistors at each crossing's
+resistors.
 
 .. list-table::
    :header-rows: 1
@@ -33,62 +32,86 @@ bench run alone at ff_caps_high, outside signoff, with the header and netlist th
      - 8
    * - lowest frequency, GHz
      - at most 2.16
-     - 1.9991
-     - 1.9204
-     - 2.1149
-     - 2.0240
-     - 2.0192
+     - 1.9999
+     - 1.9174
+     - 2.1251
+     - 2.0306
+     - 2.0113
    * - highest frequency, GHz
      - at least 2.64
-     - 2.7542
-     - 2.7009
-     - 2.8671
-     - 2.7007
-     - 2.8693
+     - 2.749
+     - 2.6931
+     - 2.8488
+     - 2.7092
+     - 2.8422
    * - least band overlap, %
      - at least 25
-     - 38.31
-     - 36.73
-     - 48.99
-     - 44.26
-     - **21.35**
+     - 48.76
+     - 49.09
+     - 48.85
+     - 56.74
+     - 33.05
    * - trimmed VCTRL, V
      - 0.5 to 1.3
-     - 0.766
-     - 1.064
-     - 0.981
-     - 0.884
-     - 0.900
+     - 0.784
+     - 1.089
+     - 0.944
+     - 0.831
+     - 0.975
    * - swing at 2.40 GHz, V peak
      - 0.6 to 1.2
-     - 0.732
-     - 0.702
-     - 0.831
-     - 0.781
      - 0.770
+     - 0.725
+     - 1.010
+     - 0.842
+     - 0.896
+   * - supply current at 2.40 GHz, mA
+     - 
+     - 8.84
+     - 8.80
+     - 9.60
+     - 9.46
+     - 9.04
    * - phase noise at 1 MHz, dBc/Hz (Leeson estimate)
      - at most -105
-     - -118.0
-     - -117.5
+     - -116.4
+     - -116.3
      - -120.5
-     - -118.3
-     - -120.0
+     - -116.5
+     - -119.9
+   * - FM term of the anodes, dBc/Hz (bound)
+     - 
+     - -123.4
+     - -127.9
+     - -128.0
+     - -121.6
+     - -131.1
    * - start-up, ns
      - at most 300
-     - 107.2
-     - 128.6
-     - 89.0
-     - 89.0
-     - 139.2
+     - 114.0
+     - 136.0
+     - 94.2
+     - 95.1
+     - 147.3
+   * - start-up swing, V peak
+     - 
+     - 0.710
+     - 0.620
+     - 0.998
+     - 0.780
+     - 0.834
    * - tank over DIVOUT frequency
      - 15.99 to 16.01
      - 16.0002
-     - 16.0004
+     - 16.0003
      - 16.0001
-     - 16.0000
+     - 16.0001
      - 16.0004
 
-Every row holds at every crossing but one. At ff_caps_high the band overlap is 21.35%: the cold junction and the
-low supply (VB at 0.56 V) give the varactor its smallest swing, while high capacitors give the bank its largest
-step. The case is not mended in this release and stands in signoff/pending. Mending it needs more varactor swing
-against the step, which the re-centring on the drawn leaves left without room (doc/failures.rst).
+Every row holds at every crossing. The band overlap at ff_caps_high, 21.35% in release 0.3, is 33.05%: the MIM
+correction took about 17 fF a side off the bank's step, and VB from a VGS is 0.66 V there against 0.56 V from the
+divider, so the cold junction swings more. Two goals of the plan's room are short at the crossings. The start-up
+swing at ss_hot_lv is 0.620 V against 0.66 V, because its low supply and hot tank leave the least current headroom
+at the start-up point (code 4, 0.9 V); the swing at 2.40 GHz there is 0.725 V. The FM term at ss_caps_low is 3.4 dB
+under the Leeson term and at tt_hot_lv 6.0 dB, against 6 dB, because low capacitors raise the tuning gain; the
+term printed is a bound that is up to 3 dB high for the resistors' own noise, which the two anodes do not share.

@@ -3,7 +3,7 @@ ALMO datasheet
 
 ALMO is a 2.4 GHz LC VCO hard macro for the local oscillator of a low-power IoT radio on sky130. An NMOS
 cross-coupled pair drives an external 2 nH differential coil whose centre tap is tied to VDD. Fine tuning comes
-from pd2nw junction varactors, AC-coupled through MIM capacitors and biased through res_high_po from VDD/2.9, and
+from pd2nw junction varactors, AC-coupled through MIM capacitors and biased through res_high_po from the VGS of a diode-connected nfet, and
 coarse tuning from a 3-bit binary MIM band bank with NMOS switches. An NMOS tail mirror sets the tank current
 from IBIAS. A TSPC divide-by-16 gives the PLL feedback clock on DIVOUT, an AC-coupled inverter buffer drives the
 mixer on LOP and LON, a source-follower peak detector puts the tank amplitude on VPEAK, and a test-mode frequency
@@ -83,16 +83,16 @@ Operating conditions
 
 The corners below are those of the specification: tt (27 C, 1.8 V); ss_cold_lv (ss, -40 C, 1.62 V, resistors
 and capacitors high); ss_hot_hv (ss, 85 C, 1.98 V, resistors and capacitors high); ff_cold_lv (ff, -40 C,
-1.62 V, resistors and capacitors low). Because the varactor bias comes from VDD, the lowest frequencies come slow,
-hot and at high supply, and the highest fast, cold and at low supply.
+1.62 V, resistors and capacitors low). The lowest frequencies come slow and hot, where the capacitors are high and
+the junctions largest, and the highest fast and cold. The varactor bias is a VGS, which falls slow and hot and
+rises fast and cold, so it widens the tuning at both ends, and it hardly follows the supply.
 
 Performance
 -----------
 
-Every figure in this section and the next is from one ``signoff run signoff/almo.toml --release`` of release 0.3 in the work tree, on
-the extracted core, except where a row says model. The counter figures come from Icarus and the stock flow in the
-same run. A clean-clone run of ``.ci/run`` at commit c5d5e80 gave the same figures. Phase noise is a Leeson
-estimate.
+Every figure in this section and the next is from one ``signoff run signoff/almo.toml --release`` of release 0.4
+in the work tree, on the extracted core with the losses of doc/losses.rst in, except where a row says model. The
+counter figures come from Icarus and the stock flow in the same run. Phase noise is a Leeson estimate.
 
 .. list-table::
    :header-rows: 1
@@ -112,97 +112,97 @@ estimate.
      - 8
    * - lowest frequency, GHz (bands), extracted
      - at most 2.16
-     - 2.0027
-     - 1.9721
-     - 1.9117
-     - 2.1389
+     - 2.0083
+     - 1.9578
+     - 1.9179
+     - 2.1273
    * - highest frequency, GHz (bands), extracted
      - at least 2.64
-     - 2.7728
-     - 2.7759
-     - 2.6770
-     - 2.8874
+     - 2.7650
+     - 2.7476
+     - 2.6910
+     - 2.8499
    * - least band overlap, % (bands), extracted
      - at least 25
-     - 49.30
-     - 30.41
-     - 30.75
-     - 37.83
+     - 54.01
+     - 43.60
+     - 48.49
+     - 47.57
    * - trimmed code and VCTRL, V (trim), extracted
      - 0.5 to 1.3
-     - 3, 1.116
-     - 2, 0.738
-     - 1, 0.757
-     - 4, 0.856
+     - 3, 1.100
+     - 2, 0.846
+     - 2, 1.104
+     - 4, 0.929
    * - tuning gain at the trim point, MHz/V (trim), extracted
      -
-     - 170.9
-     - 232.8
-     - 234.3
-     - 161.2
+     - 193.9
+     - 230.0
+     - 211.3
+     - 168.9
    * - swing at 2.40 GHz, V peak differential (trim), extracted
      - 0.6 to 1.2
-     - 0.757
-     - 0.740
-     - 0.755
-     - 0.798
+     - 0.864
+     - 0.830
+     - 0.761
+     - 0.972
    * - supply current at 2.40 GHz, mA (trim), extracted
      - at most 10 at tt
-     - 7.59
-     - 7.12
-     - 8.08
-     - 7.17
+     - 9.24
+     - 8.77
+     - 9.72
+     - 8.82
    * - phase noise at 1 MHz, dBc/Hz, Leeson estimate (trim), extracted
      - at most -105 (stretch -112)
-     - -119.0
-     - -119.3
-     - -118.2
+     - -118.5
+     - -118.9
+     - -116.7
      - -120.3
    * - start-up from EN to 90% of the final swing, ns (startup, code 4, 0.9 V), extracted
      - at most 300
-     - 108.0
-     - 162.6
-     - 128.9
-     - 98.8
+     - 114.7
+     - 172.6
+     - 136.1
+     - 104.4
    * - tank over DIVOUT frequency, code 0, VCTRL = VDD (divider), extracted
      - 15.99 to 16.01
-     - 16.0001
-     - 16.0011
+     - 16.0002
+     - 16.0012
      - 16.0001
      - 16.0001
    * - detector error after a one-point trim, % (bands), extracted
      - stretch, at most 10
-     - 1.64
+     - 1.83
      - 1.76
-     - 1.22
-     - 3.38
+     - 0.56
+     - 3.59
    * - supply current with EN low, uA (bands), extracted
      -
-     - 438
-     - 380
-     - 455
-     - 422
+     - 437
+     - 377
+     - 456
+     - 418
    * - model frequency error at the unfitted points, worst code, % (model), model against extracted
      - at most 1
-     - 0.178
      - 0.076
-     - 0.461
-     - 0.072
+     - 0.090
+     - 0.536
+     - 0.083
    * - trim on the model: code and VCTRL, V (model), model
      -
-     - 3, 1.113
-     - 2, 0.744
-     - 1, 0.712
-     - 4, 0.857
+     - 3, 1.088
+     - 2, 0.850
+     - 2, 1.111
+     - 4, 0.931
    * - extracted macro at the model's trim point, counts of 2.5 MHz from 2.40 GHz (model), extracted
      -
-     - -0.29
-     - +0.90
-     - -3.79
-     - +0.35
+     - -0.85
+     - +0.39
+     - +0.52
+     - +0.31
 
-With mismatch, the start-up bench's ten fixed-seed samples at tt give a swing of 0.674 to 0.685 V at code 4 and
-0.9 V (limit 0.6 to 1.2 V). The counter on the transistor macro reads -0.78 counts from the ideal in a 400 ns
+With mismatch, the start-up bench's ten fixed-seed samples at tt give a swing of 0.778 to 0.793 V at code 4 and
+0.9 V (limit 0.6 to 1.2 V). The counter on the transistor macro reads 0.11 counts from the ideal in a 400 ns
 window at tt (counter bench, limit within 1). The counter's self-checking bench around the model ran 64 cases with
 no failure, the reset test left no output unknown, and the stock flow routed the counter with no violation and
 0.425 ns (slow) and 0.201 ns (fast) of worst slack.
@@ -221,25 +221,27 @@ fit, where the model's error is judged.
 .. image:: bands.png
 
 At each corner the lowest band reaches below 2.16 GHz and the highest above 2.64 GHz with VCTRL inside 0.5 to
-1.3 V. The tuning gain falls from about 340 MHz/V at the top band and low VCTRL to about 100 MHz/V at the bottom
-band and high VCTRL. The model follows the settled transistor runs within 0.18% at tt and within 0.46% at
+1.3 V. The tuning gain at tt falls from about 370 MHz/V at the top band and low VCTRL to about 110 MHz/V at the
+bottom band and high VCTRL. The model follows the settled transistor runs within 0.08% at tt and within 0.54% at
 ss_hot_hv, where the anodes rectify most and the curves bend away from a quadratic below 0.9 V.
 
 Tank swing, phase noise and start-up
 ------------------------------------
 
-The differential swing at 2.40 GHz is 0.74 to 0.80 V peak over the corners and rises from the lowest to the
-highest band (0.53 to 1.08 V at tt over every code and both ends of VCTRL, bands bench), because the tank's
-parallel resistance grows with frequency. Phase noise at 1 MHz from 2.40 GHz is a Leeson estimate of -118.2 to
--120.3 dBc/Hz, with the varactor bias resistors' FM term 15 to 16 dB below it. Start-up is set by the tail bias settling
-after EN, 99 to 163 ns.
+The differential swing at 2.40 GHz is 0.76 to 0.97 V peak over the corners and rises from the lowest to the
+highest band (0.65 to 1.10 V at tt over every code and both ends of VCTRL, bands bench), because the tank's
+parallel resistance grows with frequency. At the start-up point (code 4, 0.9 V) it is 0.66 to 0.96 V. Phase noise
+at 1 MHz from 2.40 GHz is a Leeson estimate of -116.7 to -120.3 dBc/Hz. The FM term of the anode resistors' and
+VB's noise is printed as a bound, the two anodes' densities summed, which is exact for VB's shared noise and up to
+3 dB high for each resistor's own; it lies 7.1 to 10.6 dB under the Leeson term. Start-up is set by the tail bias
+settling after EN, 104 to 173 ns.
 
 Supply current
 --------------
 
-At 2.40 GHz the macro draws 7.12 to 8.08 mA from VDD, of which about 5.2 mA is the tank and tail, 0.2 mA the
+At 2.40 GHz the macro draws 8.77 to 9.72 mA from VDD, of which about 6.6 mA is the tank and tail, 0.2 mA the
 reference and the rest the buffer, divider, detector and bias. With EN low the tail, buffer and divider stop, and
-the macro draws 380 to 455 uA with 200 uA still on IBIAS: the reference and the detector's sinks and offset
+the macro draws 377 to 456 uA with 200 uA still on IBIAS: the reference and the detector's sinks and offset
 replica keep running so that VPEAK gives the detector's offset. Removing the bias current takes the macro to
 leakage, but that was not simulated.
 
@@ -361,16 +363,20 @@ Estimated or not verified
 - Phase noise is a Leeson estimate from the tank's Rp and Q, the swing and each device's noise factor from
   .noise at the operating point, plus the FM term of the varactor bias resistors. It leaves out flicker
   up-conversion, the diode's series loss and the pair's loss in the tank's .ac.
-- The wiring between the drawn leaves (tank rails, well straps, tail strap) is an estimate from the floorplan.
-  The varactor's well resistance is an estimate from the kit's rnw, since the extraction is capacitance only.
+- The wiring between the drawn leaves (tank rails, well straps, tail strap) is an estimate from the floorplan,
+  with the varactor behind the whole rail. The varactor's well resistance is an estimate from the kit's rnw at its
+  pessimistic end (the well pinched under the anode at twice rnw), since the extraction is capacitance only and
+  the kit does not document the pinched well.
 - The buffer, divider, detector and counter are schematics or RTL with estimated wire loads; only the four core
   leaves are drawn and extracted. The counter went through the stock OpenROAD flow but its routed layout is not
   part of the macro's layout.
 - The detector's inner nodes carry no wire-load estimate (only VPEAK's route does, 5 fF in circuits/almo.spice),
   and follower mismatch in the detector was not simulated.
 - The coil is a lumped model; the macro's inductance and the coil's own parasitics are not extracted.
-- The gate resistance of the pair and Magic's double count of metal4 over metal3 inside the MIM capacitors are
-  not simulated or corrected. Electromigration of the straps was not checked.
+- The pair's gate resistance is written into its netlist from the drawn geometry as one resistor a finger, and
+  Magic's double count of metal4 over metal3 inside each MIM unit is removed from the geometry (doc/losses.rst);
+  the metal that feeds the gate pads (about 0.5 ohm a side) and the bank's strap resistance (hand estimates) are
+  not in the netlist. Electromigration of the straps was not checked.
 - Mismatch was run only on the start-up bench (10 samples at tt). The crossings of process, supply, temperature
   and passives outside the four corners ran once (doc/crossings.rst); the band overlap is missed at one of them.
 - The flow times DIVOUT and REFCLK as asynchronous clocks, so no constraint bounds the skew between the Gray

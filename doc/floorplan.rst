@@ -11,7 +11,7 @@ right, and every leaf is mirror-symmetric about the same axis.
           TANKP pin           TANKN pin               coil above the macro
              |                    |
         +----+--------------------+----+   +--------+
-        |        pair 23.5 x 11.9       |---| mirror |  69.4 x 57.1
+        |        pair 42.7 x 7.7        |---| mirror |  79.7 x 57.1
         +----+--------------------+----+   +--------+
              |  met5 rails, 15 um  |
         +----+--------------------+----+
@@ -41,17 +41,19 @@ floorplan:
      - Estimate a side
    * - tank rail resistance
      - met5 at 0.0285 ohm/sq, 15 um wide, 250 um from the pins past the bank to the far end of the varactor
-     - 0.475 ohm end to end, 0.16 ohm in series with the bank and varactor, since their charge current spreads
-       along the rail
+     - 0.475 ohm end to end at tt: a third of it, 0.16 ohm, in series with the bank, whose charge current
+       spreads along its part, and 0.315 ohm more to the varactor at the far end; rm5 at the corner, tc1 3.5e-3
    * - tank rail capacitance
      - the same rail, 3750 um2 at about 6 aF/um2 and 500 um of edge at about 20 aF/um
-     - 20 fF at the pins and 20 fF at the far end
+     - 20 fF at the pins, past the bank and at the varactor
    * - tail strap
      - met2 and met3 from the pair to the mirror
      - 30 fF
-   * - nwell spreading resistance
-     - 38 fingers of 3 um x 30 um tapped on both long edges, rnw x 3 / (12 x 30 x 38) squares
-     - 0.37 ohm at rnw = 1700 ohm/sq, following the corner, plus about 0.1 ohm of drawn well wiring that the extraction does not show
+   * - nwell resistance
+     - 38 fingers of 3 um x 30 um tapped on both long edges, with the open well between anode and tap and the
+       well pinched under the anode at twice rnw (undocumented in the kit), 4.82e-4 squares; the drawn straps,
+       via stacks and licons
+     - rnw x 4.82e-4 + 0.29 ohm, 1.11 ohm at tt, with the nwell's tc1 1.483e-3 and tc2 7.824e-6
 
 The rail resistance and the well resistance are losses that a capacitance-only extraction of the leaves does not
 show, so they stay in the core schematic after the leaves are drawn. The plot of the drawn leaves is
