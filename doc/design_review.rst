@@ -76,6 +76,8 @@ release that will.
      - Anode resistors of 5 to 50 kohm add an FM term that costs the stretch row.
      - minor
      - Anode resistors of at least 200 kohm, VB decoupled by MIM, FM term printed apart from the Leeson term.
+       Release 0.4 took the anodes to 50 kohm for settling (R-13), with the FM term still 7.1 dB or more under
+       the Leeson term at the four corners.
      - trim prints pn_leeson_dbc_hz and pn_fm_dbc_hz at every corner.
    * - DR-9
      - The trim secant can leave 0.5 to 1.3 V on the code nearest at 0.9 V.
