@@ -291,3 +291,48 @@ deck that signoff had written, run with ngspice alone beside two or three other 
 
 Release 0.3's leaves were measured at about 2.2 ms a point on a busier machine, so the losses themselves cost
 little. The pair's extra fingers cost about 15% a point.
+
+Release 0.4
+-----------
+
+``.ci/run`` in a clean clone of commit 97f540c took 2629 s (43.8 minutes) on 8 cores, with 10 713 s of user and
+201 s of system time, 182 CPU-minutes in all (release 0.3: 45.5 minutes and about 208 CPU-minutes). The macro's
+spec check took 1497 s and its faults check 1110 s, one after the other, with the four leaves' configurations
+beside them; the figures equal those of the ``--release`` run. The run folders took, with the other runs of the
+check beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time a run
+   * - startup, 600 ns
+     - one a corner and 10 mismatch samples at tt
+     - 243 to 345 s, about 63 CPU-minutes in all
+   * - bands
+     - one a corner, and four more for the buffer fault
+     - 426 to 594 s, 407 to 558 s for the fault, about 67 CPU-minutes in all
+   * - model
+     - one a corner
+     - 422 to 664 s (ss_hot_hv the longest), about 33 CPU-minutes
+   * - trim
+     - one a corner
+     - 141 to 231 s
+   * - counter
+     - tt only
+     - 216 s
+   * - flow
+     - one
+     - 138 s
+   * - divider
+     - one a corner, and four more for the divider fault
+     - 24 to 54 s
+
+The start-up cut saves about a third of each start-up run, but the pair's 40 fingers a side raise the cost a point
+by about 15%, so CI stays past the 150 CPU-minutes that this release aimed at by 32 minutes and within its 45
+minutes of wall time. The bands reruns of the buffer fault are the next cut (release 0.5).
+
+``signoff run signoff/almo.toml --release`` of the same design in the work tree ended in SIGNOFF PASS after 67
+minutes of wall time (2756 s of spec and 1060 s of faults) with ``make crossings``, ``make settling`` and other
+work beside it.

@@ -334,19 +334,19 @@ The count is within one of the ideal, because the window's two samples each fall
 Trim procedure, as almo/trim.py runs it:
 
 #. Apply VDD and 200 uA on IBIAS, set EN, TEST_EN and WINDOW = 160, and pulse RST_N low.
-#. For each reading, set BAND and VCTRL, wait 20 us for the varactor anodes to settle, pulse START, wait at least WINDOW + 3 REFCLK cycles until DONE is high, and read
-   COUNT.
+#. For each reading, set BAND and VCTRL, wait 5 us for the varactor anodes to settle (10 us before the first
+   reading after EN), pulse START, wait at least WINDOW + 3 REFCLK cycles until DONE is high, and read COUNT.
 #. At VCTRL = 0.9 V, search the codes by bisection for the two codes whose counts lie either side of 960.
 #. On the nearer code, step VCTRL by 0.2 V toward the target and then by the secant, until COUNT is 960. If the
    secant leaves 0.5 to 1.3 V, go to the neighbouring code once in that direction.
 
 On the model bench of the same run the search took five counter windows at each corner and ended on a count of
-960. One transistor run of the extracted macro at each trimmed point read 2.39928 (tt), 2.40225 (ss_cold_lv),
-2.39052 (ss_hot_hv) and 2.40088 GHz (ff_cold_lv), within 0.40% of 2.40 GHz. The ss_hot_hv figure is the model's
-own error at 0.71 V, where the anodes rectify. With 20 us of settling and 6.6 us of window a reading, five
-readings take about 135 us, and the search's limit of twelve readings about 320 us. The 20 us wait is about seven
-time constants of the anodes' bias network (about 3 us, from the bias resistor and the coupling capacitors); the
-settling after a step of BAND or VCTRL was not simulated, since the benches start each run with settled anodes.
+960. One transistor run of the extracted macro at each trimmed point read 2.39788 (tt), 2.40098 (ss_cold_lv),
+2.40131 (ss_hot_hv) and 2.40078 GHz (ff_cold_lv), within 0.09% of 2.40 GHz. The waits come from one long run at
+ss_hot_hv, where the anodes rectify most (doc/settling.rst, extracted core): after the largest band step the
+frequency is within 0.1% of its settled value in 2.8 us, and after EN in about 4.0 us, a figure that the run's
+own criterion does not yet confirm. With 5 us of settling and 6.6 us of window a reading, five readings take
+about 70 us after EN, and the search's limit of twelve readings about 150 us.
 
 Layout
 ------

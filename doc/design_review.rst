@@ -160,7 +160,7 @@ runs of the bands and trim benches on the extracted leaves, named in the README'
    * - R-6
      - The extracted varactor takes the kit's default rs_int back and loses its operating point.
      - blocks every extracted run
-     - layout/varactor_netlist.py writes the signed-off netlist from Magic's with rs_int=0 on each diode, and
+     - layout/netlist.py (layout/varactor_netlist.py until release 0.4) writes the signed-off netlist from Magic's with rs_int=0 on each diode, and
        signoff/almo.toml and signoff/varactor.toml name it as extracted.
      - the varactor's LVS and every bands run on it.
    * - R-7
@@ -216,8 +216,9 @@ named in doc/losses.rst, on the extracted leaves.
      - blocks coverage_low
      - layout/netlist.py removes 84.03 aF/um^2 over each unit's capm contact from the capacitance between its
        plates, in the bank's and the varactor's netlists.
-     - tests/test_netlist.py; bank_step at every corner (313.0 fF at tt against 331.5 fF on the schematic, the
-       difference being the drawn switch wiring, doc/losses.rst); bands at every corner.
+     - tests/test_netlist.py; bank_step at every corner (316.0 fF at tt against 331.5 fF on the schematic, so not
+       within the plan's 2%: the drawn switch wiring, which the schematic lacks, adds off-state capacitance in
+       series with each unit, doc/losses.rst); bands at every corner.
    * - R-12
      - The pair's gate resistance, 20.5 ohm a device, is simulated nowhere, and its delay lowers every band.
      - blocks coverage_high
@@ -230,7 +231,9 @@ named in doc/losses.rst, on the extracted leaves.
      - blocks settled trim and PLL lock
      - 50 kohm anodes and VB from a VGS with about 10 kohm of source resistance; the FM term stays 7 dB or more
        under the Leeson term.
-     - ``make settling`` (doc/settling.rst), and the trim's FM term at every corner.
+     - ``make settling`` at ss_hot_hv (doc/settling.rst): 2.82 us after the largest band step, and within 0.1%
+       from 4.0 us after EN on the windows, which the bench does not yet confirm (signoff/pending); the trim's FM
+       term at every corner.
    * - R-14
      - VB follows VDD, so supply pushes the frequency.
      - serious for a PLL user

@@ -375,3 +375,20 @@ Fix
    nfet fed from VDD through 214 um of res_high_po. That VGS falls slow and hot and rises fast and cold, so VB is
    0.618 V at ss_hot_hv and 0.657 V at ff_cold_lv against 0.683 and 0.559 V from the divider. Together f_high at
    ss_hot_hv is 2.691 GHz and f_low at ff_cold_lv 2.127 GHz (``signoff sim signoff/almo.toml bands``).
+
+Settled frequency runs against a long run
+-----------------------------------------
+
+Symptom
+   At ss_hot_hv, code 0 and code 7 at 0.5 V, the settled frequency runs that the bands, trim and model benches use
+   read 0.56% and 0.24% above the end of a 12 us run of the macro (``make settling``), with their anodes 20 and
+   16 mV below the long run's.
+
+Cause
+   Not found. The settled runs start the anodes where their net DC current in a 16 ns run is zero, and VB, now
+   with about 10 kohm of source resistance and 1.7 pF of decoupling, moves within such a run; the estimate of the
+   shift still to come also takes the anode resistor alone, without VB's share, which reads about 30% low with 50 kohm anodes and 10 kohm of VB.
+
+Fix
+   None yet. The coverage limits keep 1.9% (top) and 1.5% (bottom) of margin, but the figures at low VCTRL and
+   hot corners may read up to about 0.6% high. It stands in signoff/pending.

@@ -29,9 +29,10 @@ is taken from the drawn geometry and follows the corner.
      - circuits/core.spice, estimate from doc/floorplan.rst
 
 The MIM correction leaves the bank's netlist with 64% and the varactor's with 57% of Magic's capacitance. On the
-corrected netlist the bank's step at tt is 313.0 fF a side against 331.5 fF on the schematic, because the drawn
-switch-node wiring adds off-state capacitance in series with each unit; before the correction Magic's netlist
-gave about 14 fF a side more.
+corrected netlist the bank's step at tt was 313.0 fF a side against 331.5 fF on the schematic, which has no
+wiring: the drawn switch-node wiring adds off-state capacitance in series with each unit, which lowers the step.
+The double count that was removed is 13.8 fF on each 13.2 um unit. With the switch strips cut (below) the step at
+tt is 316.0 fF (``signoff sim signoff/bank.toml bank_step``).
 
 Before and after
 ----------------

@@ -22,7 +22,7 @@ This is release 0.4. The core's four leaves (pair, mirror, varactor and bank) ar
 
 ## Results
 
-Every figure below is from one `signoff run signoff/almo.toml --release` of this release in the work tree, the run that the datasheet (doc/datasheet.rst) names too. The pair, mirror, varactor and bank are their extracted layouts, and the buffer, divider and detector are schematics, which is why the sign-off's own table says "on the schematic". The wiring between the leaves is the floorplan's estimate (doc/floorplan.rst). Phase noise is a Leeson estimate. The model's figures compare the model with the same extracted macro. The verdict was SIGNOFF PASS: every row met at every corner, all three of the macro's planted faults caught, and nothing open under the release bars. A clean-clone run of `.ci/run` at commit c5d5e80 gave the same figures, SIGNOFF PASS on the macro and on each leaf's configuration, in 45.5 minutes.
+Every figure below is from one `signoff run signoff/almo.toml --release` of this release in the work tree, the run that the datasheet (doc/datasheet.rst) names too. The pair, mirror, varactor and bank are their extracted layouts with the losses of doc/losses.rst written back, and the buffer, divider and detector are schematics, which is why the sign-off's own table says "on the schematic". The wiring between the leaves is the floorplan's estimate (doc/floorplan.rst). Phase noise is a Leeson estimate. The model's figures compare the model with the same extracted macro. The verdict was SIGNOFF PASS: every row met at every corner and all three of the macro's planted faults caught. A clean-clone run of `.ci/run` at commit 97f540c gave the same figures, SIGNOFF PASS on the macro and on each leaf's configuration, in 43.8 minutes and 182 CPU-minutes.
 
 | Row | Limit | tt | ss_cold_lv | ss_hot_hv | ff_cold_lv |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ EN low leaves the 200 uA reference and the detector's sinks running and switches
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machines. It runs every bench of signoff/almo.toml at the four corners of the specification (tt; ss at -40 C and 1.62 V; ss at 85 C and 1.98 V; ff at -40 C and 1.62 V), with a fixed-seed mismatch run of the start-up bench, and holds each figure to the limits in signoff/almo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. This release ends in SIGNOFF OPEN: everything that fails is listed in signoff/pending with its best figure or the reason it is not built yet.
+The project needs `signoff`, the sign-off command installed on the build machines. It runs every bench of signoff/almo.toml at the four corners of the specification (tt; ss at -40 C and 1.62 V; ss at 85 C and 1.98 V; ff at -40 C and 1.62 V), with a fixed-seed mismatch run of the start-up bench, and holds each figure to the limits in signoff/almo.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. This release ends in SIGNOFF PASS. signoff/pending lists what is still unmet: the CI time against its 30-minute aim, the plan's room goals that fall short, and two open findings of the settling run, each with its best figure.
 
 Each drawn leaf has a configuration of its own, of kind analog, at the same four corners: zero DRC errors in Magic and KLayout, an LVS match in netgen, and one row on the leaf alone from a short deck that reads its ports. The macro's configuration simulates the same extracted leaves. The pair, bank and varactor are signed off on netlists that layout/netlist.py writes from Magic's: rs_int=0 on each diode, because the kit's default series resistance leaves the anodes with no operating point; Magic's metal4-over-metal3 capacitance between the plates of each MIM unit removed, because capm shields the two in silicon; and a resistor in series with each gate finger of the pair, because the kit's nfet has no gate resistance. The pair's own configuration takes the gate resistors at the high resistor corner, and the macro's configurations one pair netlist a corner at that corner's resistors.
 
