@@ -2,9 +2,10 @@ varactor large-signal capacitance per side at 2.4 GHz
 vdd vdd 0 {vdd}
 vctrl vctrl 0 0.5
 
-* well spreading resistance as the core carries it
-rwellp wellp vctrl {rnw*4.82e-4+0.29} tc1=1.483e-3 tc2=7.824e-6
-rwelln welln vctrl {rnw*4.82e-4+0.29} tc1=1.483e-3 tc2=7.824e-6
+* well resistance as the core carries it
+.include $ROOT/circuits/core.spice
+xwellp wellp vctrl well
+xwelln welln vctrl well
 
 * tank pins driven differentially about the supply, 0.35 V peak a side
 vtankp drivep 0 sin({vdd} 0.35 2.4g 0 0 0)

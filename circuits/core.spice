@@ -21,11 +21,16 @@ cwirevarp VARP VSS 20f
 cwirevarn VARN VSS 20f
 cwiret TAIL VSS 30f
 
+xwellp WELLP VCTRL well
+xwelln WELLN VCTRL well
+
+.ends core
+
 * estimated nwell resistance of each varactor side, from the drawn leaf: the open well
 * between anode and tap, and the well pinched under the p+ anode, which the kit does not
 * document, taken at twice rnw, the pessimistic end. the drawn straps and via stacks add
-* 0.29 ohm that a capacitance-only extraction leaves out. nwell's tc1 and tc2 on the whole
-rwellp WELLP VCTRL {rnw*4.82e-4+0.29} tc1=1.483e-3 tc2=7.824e-6
-rwelln WELLN VCTRL {rnw*4.82e-4+0.29} tc1=1.483e-3 tc2=7.824e-6
-
-.ends core
+* 0.29 ohm that a capacitance-only extraction leaves out. nwell's tc1 and tc2 on the whole.
+* benches/varactor_cv.sp takes the same subcircuit
+.subckt well WELL VCTRL
+rwell WELL VCTRL {rnw*4.82e-4+0.29} tc1=1.483e-3 tc2=7.824e-6
+.ends well

@@ -1,8 +1,8 @@
 * cross-coupled nmos pair
 .subckt pair TANKP TANKN TAIL VSS
 
-* 170 um / 0.15 um with the 6.6 mA tail of circuits/mirror.spice: the pair bench gives 16.7 mS of
-* negative conductance at ss_hot_hv (11 needed). a wider pair would add more tank capacitance than
+* 170 um / 0.15 um with the 6.6 mA tail of circuits/mirror.spice: the pair bench with its tail
+* at 6.65 mA gives 16.7 mS of negative conductance at ss_hot_hv (13.9 at its own 5 mA). a wider pair would add more tank capacitance than
 * the coverage can give, and short fingers already give 10% more gm than 8.5 um ones in the kit's
 * model (a different model bin)
 * 40 fingers of 4.25 um, each fed from both ends through pads of two licons: about 5.4 ohm of gate

@@ -50,7 +50,8 @@ xdn anoden WELLN sky130_fd_pr__diode_pd2nw_05v5 area=3420 perim=2508 rs_int=0
 
 * anode bias: 50 kohm a side (57 kohm at ss_hot_hv) into vb's 10 kohm, so the anodes' common mode
 * (2 x 30 to 35 pF through about 36 kohm) settles in a few us where 200 kohm into a 69 kohm divider
-* took about 10 us (doc/settling.rst). their fm term stays more than 6 db under the leeson term
+* took about 10 us (doc/settling.rst). their fm term stays 7 db or more under the leeson term at
+* the four corners, less at two crossings (doc/crossings.rst)
 xrap anodep VB VSS sky130_fd_pr__res_high_po w=0.35 l=49.31
 xran anoden VB VSS sky130_fd_pr__res_high_po w=0.35 l=49.31
 

@@ -347,8 +347,7 @@ Symptom
    (limit 0.6) and the start-up bench's ten mismatch samples at tt to 0.574 to 0.583 V.
 
 Cause
-   The tank's Rp with the tail off fell from 223 to 168 ohm at ss_hot_hv, mostly from the well (1.27 ohm a side
-   behind about 22 ohm of varactor reactance) and the rail, and the 5 mA tail drives that Rp into a swing near
+   The tank's Rp with the tail off fell from 223 to 168 ohm at ss_hot_hv, mostly from the well (1.41 ohm a side at ss_hot_hv, computed from the estimate, behind about 22 ohm of varactor reactance) and the rail, and the 5 mA tail drives that Rp into a swing near
    I x Rp.
 
 Fix

@@ -21,7 +21,7 @@ is taken from the drawn geometry and follows the corner.
      - layout/netlist.py, bank and varactor netlists
    * - varactor well
      - rnw x 4.82e-4 + 0.29 ohm a side with the nwell's tc1 and tc2, the well pinched under the anode at twice rnw
-       (the pessimistic end, undocumented in the kit): 1.11 ohm at tt, 1.41 at ss_hot_hv
+       (the pessimistic end, undocumented in the kit): 1.11 ohm at tt and 1.41 at ss_hot_hv, computed from the expression
      - circuits/core.spice, estimate
    * - tank rails
      - 0.16 ohm from each tank pin to the bank and 0.315 ohm more to the varactor at the far end, metal5's sheet
@@ -259,7 +259,7 @@ leaves with every loss in and the pair's gate resistors at each corner's resisto
      - 172.6
      - 136.1
      - 104.4
-   * - well resistance a side, ohm (estimate)
+   * - well resistance a side, ohm (core.spice's estimate computed at the corner's rnw and temperature)
      -
      - 1.11
      - 1.18

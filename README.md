@@ -52,7 +52,7 @@ Every figure below is from one `signoff run signoff/almo.toml --release` of this
 | loop gain gm/2 x Rp at code 7, 0.5 V (bands; gm from the schematic) | plan: 2.5 at tt, 2 at ss_hot_hv | 2.88 | 2.96 | 2.14 | 4.67 |
 | anode shift still to come, mV (bands, own row) | at most 2 | 1.74 | 1.03 | 1.97 | 0.90 |
 | peak voltage on an off band switch, V (bands, code 0, own row) | at most 1.95 | 1.408 | 1.304 | 1.416 | 1.419 |
-| estimated well resistance a side, ohm (core.spice, rnw x 4.82e-4 + 0.29 with tc1 and tc2) | | 1.11 | 1.18 | 1.41 | 0.89 |
+| estimated well resistance a side, ohm (core.spice's rnw x 4.82e-4 + 0.29 with tc1 and tc2, computed at each corner's rnw and temperature, not simulated) | | 1.11 | 1.18 | 1.41 | 0.89 |
 
 Every row holds with the losses in, and the plan's room goals hold at the four corners but one: 1.9% of margin at the top coverage limit (ss_hot_hv) and 1.5% at the bottom one (ff_cold_lv), 43.6% of overlap or more, 0.76 V of swing or more at 2.40 GHz and 9.24 mA at tt. The start-up swing at ss_hot_hv is 0.657 V against the room goal of 0.66 V. doc/losses.rst gives every row before and after the losses and the levers spent, doc/settling.rst the anodes' settling, and doc/crossings.rst the crossings outside the four corners, where every row holds (the band overlap at ff, -40 C, 1.62 V with high capacitors is now 33.05%). The trim on the model lands within 0.1% of 2.40 GHz on the transistors at every corner. What stays open is in signoff/pending.
 
