@@ -336,3 +336,7 @@ minutes of wall time. The bands reruns of the buffer fault are the next cut (rel
 ``signoff run signoff/almo.toml --release`` of the same design in the work tree ended in SIGNOFF PASS after 67
 minutes of wall time (2756 s of spec and 1060 s of faults) with ``make crossings``, ``make settling`` and other
 work beside it.
+
+A second clean-clone run of ``.ci/run``, at commit 66b4241 after the review's mends (one well subcircuit, comments
+and labels), took 2373 s (39.6 minutes) with 9 984 s of user and 186 s of system time, 170 CPU-minutes, with the
+same figures and the same verdicts; the machine was quieter than for the first.

@@ -22,7 +22,7 @@ This is release 0.4. The core's four leaves (pair, mirror, varactor and bank) ar
 
 ## Results
 
-Every figure below is from one `signoff run signoff/almo.toml --release` of this release in the work tree, the run that the datasheet (doc/datasheet.rst) names too. The pair, mirror, varactor and bank are their extracted layouts with the losses of doc/losses.rst written back, and the buffer, divider and detector are schematics, which is why the sign-off's own table says "on the schematic". The wiring between the leaves is the floorplan's estimate (doc/floorplan.rst). Phase noise is a Leeson estimate. The model's figures compare the model with the same extracted macro. The verdict was SIGNOFF PASS: every row met at every corner and all three of the macro's planted faults caught. A clean-clone run of `.ci/run` at commit 97f540c gave the same figures, SIGNOFF PASS on the macro and on each leaf's configuration, in 43.8 minutes and 182 CPU-minutes.
+Every figure below is from one `signoff run signoff/almo.toml --release` of this release in the work tree, the run that the datasheet (doc/datasheet.rst) names too. The pair, mirror, varactor and bank are their extracted layouts with the losses of doc/losses.rst written back, and the buffer, divider and detector are schematics, which is why the sign-off's own table says "on the schematic". The wiring between the leaves is the floorplan's estimate (doc/floorplan.rst). Phase noise is a Leeson estimate. The model's figures compare the model with the same extracted macro. The verdict was SIGNOFF PASS: every row met at every corner and all three of the macro's planted faults caught. Clean-clone runs of `.ci/run` at commits 97f540c and 66b4241 gave the same figures, SIGNOFF PASS on the macro and on each leaf's configuration, in 43.8 and 39.6 minutes with 182 and 170 CPU-minutes.
 
 | Row | Limit | tt | ss_cold_lv | ss_hot_hv | ff_cold_lv |
 |---|---|---|---|---|---|
