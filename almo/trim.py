@@ -135,13 +135,34 @@ def _secant(probe, code, target, vstart, vlow, vhigh, tolerance):
         return "high" if rising else "low"
     f1 = probe(code, v1)
 
+    # nearest readings below and above the target
+    below = (v0, f0) if rising else None
+    above = None if rising else (v0, f0)
+
     for _ in range(probe.max_runs):
         if f1 is None:
             return "high" if v1 > v0 else "low"
         if abs(f1 - target) <= tolerance:
             return v1, f1
-        if f1 == f0:
-            return "high" if f1 < target else "low"
+        if f1 < target:
+            below = max(below or (v1, f1), (v1, f1))
+        else:
+            above = min(above or (v1, f1), (v1, f1))
+
+        if below and above:
+            # secant between the bracket's ends, because readings a count apart give a slope that can
+            # leave the bracket or land on a point already read
+            (v0, f0), (v1, f1) = below, above
+        elif f1 == f0:
+            # near the target a step is about one count, so equal readings say nothing of the slope. double
+            # the step toward the target, and take equal readings for the band's end only at the range's end
+            v2 = min(max(v1 + math.copysign(2 * abs(v1 - v0), target - f1), vlow), vhigh)
+            if v2 == v1:
+                return "high" if f1 < target else "low"
+            v0, f0 = v1, f1
+            v1, f1 = v2, probe(code, v2)
+            continue
+
         slope = (f1 - f0) / (v1 - v0)
         if slope <= 0:
             raise TrimError(f"code {code}: frequency does not rise with VCTRL between "

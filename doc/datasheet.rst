@@ -337,16 +337,22 @@ Trim procedure, as almo/trim.py runs it:
 #. For each reading, set BAND and VCTRL, wait 5 us for the varactor anodes to settle (10 us before the first
    reading after EN), pulse START, wait at least WINDOW + 3 REFCLK cycles until DONE is high, and read COUNT.
 #. At VCTRL = 0.9 V, search the codes by bisection for the two codes whose counts lie either side of 960.
-#. On the nearer code, step VCTRL by 0.2 V toward the target and then by the secant, until COUNT is 960. If the
-   secant leaves 0.5 to 1.3 V, go to the neighbouring code once in that direction.
+#. On the nearer code, step VCTRL by 0.2 V toward the target and then by the secant, until COUNT is 960. Once
+   counts lie on both sides of 960, the secant runs through the nearest count on each side. Two equal counts
+   give no slope, so the next step is twice the last one toward the target, and only two equal counts at 0.5 or
+   1.3 V end the code. If the secant leaves 0.5 to 1.3 V or the code ends, go to the neighbouring code once in
+   that direction.
 
-On the model bench of the same run the search took five counter windows at each corner and ended on a count of
-960. One transistor run of the extracted macro at each trimmed point read 2.39788 (tt), 2.40098 (ss_cold_lv),
-2.40131 (ss_hot_hv) and 2.40078 GHz (ff_cold_lv), within 0.09% of 2.40 GHz. The waits come from one long run at
-ss_hot_hv, where the anodes rectify most (doc/settling.rst, extracted core): after the largest band step the
-frequency is within 0.1% of its settled value in 2.8 us, and after EN in about 4.0 us, a figure that the run's
-own criterion does not yet confirm. With 5 us of settling and 6.6 us of window a reading, five readings take
-about 70 us after EN, and the search's limit of twelve readings about 150 us.
+On the model bench of the same run the search took five counter windows at each corner and ended on a count of 960.
+The tester's REFCLK is asynchronous to DIVOUT, so a count moves by one from window to window. In 300 trims a corner
+on the model bench's tuning curves, with each window opening at a random phase (tests/test_trim.py, on the model's
+quadratics), every trim ended on the code nearest 2.40 GHz at 0.9 V, in at most nine readings. One transistor run
+of the extracted macro at each trimmed point read 2.39788 (tt), 2.40098 (ss_cold_lv), 2.40131 (ss_hot_hv) and
+2.40078 GHz (ff_cold_lv), within 0.09% of 2.40 GHz. The waits come from one long run at ss_hot_hv, where the anodes
+rectify most (doc/settling.rst, extracted core): after the largest band step the frequency is within 0.1% of its
+settled value in 2.8 us, and after EN in about 4.0 us, a figure that the run's own criterion does not yet confirm.
+With 5 us of settling and 6.6 us of window a reading, five readings take about 70 us after EN, and the search's
+limit of twelve readings about 150 us.
 
 Layout
 ------

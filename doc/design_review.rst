@@ -84,12 +84,13 @@ release that will.
      - minor
      - Fall back to the neighbouring code.
      - tests/test_trim.py reaches the direct hit, the hit at the start point, the neighbour in either direction,
-       targets above and below every band and in a gap, the run budget and codes that do not oscillate in the
-       search (traced line by line with Python's trace module). It does not reach a reading that is not finite,
-       an empty code list, a start outside the range, a code that stops oscillating at its start point or at a
-       secant point, the second point clamped onto the first, equal readings, a frequency that falls with VCTRL
-       or a secant that does not converge, and the model tester class is reached only by the model bench.
-       Release 0.6 adds those cases (R-21). trim runs at every corner.
+       targets above and below every band and in a gap, the run budget, codes that do not oscillate in the
+       search, equal counts inside a band and at the range's end, and the secant inside a bracket (traced line
+       by line with Python's trace module). It does not reach a reading that is not finite, an empty code list,
+       a start outside the range, a code that stops oscillating at its start point or at a secant point, the
+       second point clamped onto the first, a frequency that falls with VCTRL or a secant that does not
+       converge, and the model tester class is reached only by the model bench. Release 0.6 adds those cases
+       (R-21). trim runs at every corner.
    * - A
      - Frequency runs start from the DC point, but the anodes rectify the swing and settle over about 3 us. At
        ss_hot_hv, code 0 and 0.5 V the anodes move about 0.2 V, so a 16 ns run reads too low a frequency.
@@ -270,10 +271,10 @@ named in doc/losses.rst, on the extracted leaves.
      - Release 0.6.
      - release 0.6.
    * - R-21
-     - The trim tests miss branches of almo/trim.py (listed in DR-9's row).
+     - Two equal counts near 960 end the secant, and the trim tests miss branches (DR-9).
      - latent trim error
-     - Release 0.6.
-     - release 0.6.
+     - Equal counts double the step, and the secant keeps to its bracket.
+     - tests/test_trim.py, 300 trims a corner at random window phase.
    * - P-1
      - The plan's first levers for room move coverage the wrong way.
      - blocks coverage

@@ -391,3 +391,28 @@ Cause
 Fix
    None yet. The coverage limits keep 1.9% (top) and 1.5% (bottom) of margin, but the figures at low VCTRL and
    hot corners may read up to about 0.6% high. It stands in signoff/pending.
+
+Trim giving up on good parts after two equal counts
+---------------------------------------------------
+
+Symptom
+   In 300 trims a corner on the model bench's tuning curves of release 0.4, with each counter window opening at a
+   random phase as a tester's asynchronous REFCLK gives, 6 trims at ss_cold_lv raised TrimError, and 4 at
+   ss_hot_hv and 20 at ff_cold_lv ended on the neighbouring code (code 1 at about 0.68 V, code 3 at about 0.56 V)
+   although the code nearest at 0.9 V holds 2.40 GHz well inside 0.5 to 1.3 V (tests/test_trim.py). The model
+   bench never met it, because its tester opens every window at the same phase.
+
+Cause
+   Near 960 a secant step is a few millivolts, about one count, and the count moves by one with the window's
+   phase, so two successive counts are often equal on a code whose range holds the target. The secant took two
+   equal counts for the band's end and went to the neighbouring code, or gave up where that code was spent or
+   could not reach.
+
+Fix
+   Two equal counts now double the step toward the target, and end the code only at 0.5 or 1.3 V. That alone
+   left 26 of the 1200 trims cycling between points already read, where the secant through two counts a count
+   apart landed on an earlier point and the cache returned its count. Once counts lie on both sides of 960 the
+   secant now runs through the nearest count on each side, which stays strictly inside the bracket. All 1200
+   trims then end on the nearest code within one count of 960, in at most nine readings. The model bench's own
+   trims and their points are unchanged at the four corners.
+

@@ -1,6 +1,10 @@
+import math
+import random
+from pathlib import Path
+
 import pytest
 
-from almo.trim import TrimError, trim
+from almo.trim import DIVIDE, REFCLK, WINDOW, TrimError, count_frequency, trim
 
 
 class Vco:
@@ -125,3 +129,113 @@ def test_every_target_in_coverage(shape):
         assert result.runs <= 10
         assert abs(result.frequency - target) <= 1e6
         assert abs(vco(result.code, result.vctrl) - target) <= 1e6
+
+
+def whole_counts(measure):
+    def read(code, vctrl):
+        frequency = measure(code, vctrl)
+        return None if frequency is None else count_frequency(math.floor(frequency / count_frequency(1)))
+    return read
+
+
+def test_equal_readings_inside_the_band():
+    # 2.764 GHz is 1105.6 counts, and code 0 reads 1105 at both 1.100 and 1.108 V
+    vco = Vco("linear")
+    result = trim(whole_counts(vco), target=2.764e9, tolerance=count_frequency(0.5))
+    assert (result.code, result.branch) == (0, "direct")
+    assert abs(result.frequency - 2.764e9) <= count_frequency(0.5)
+    assert 0 <= vco(result.code, result.vctrl) - result.frequency < count_frequency(1)
+    readings = [point[2] for point in result.history if point[0] == 0]
+    assert any(first == second for first, second in zip(readings, readings[1:]))
+
+
+def test_equal_readings_at_the_range_end():
+    # code 1 flattens at 2.395 GHz from 1.1 V, so it reads the same at 1.1667 and 1.3 V; code 0 holds the target
+    def plateau(code, vctrl):
+        if code == 1:
+            return min(2.38e9 + 0.075e9 * (vctrl - 0.9), 2.395e9)
+        return 2.45e9 - 0.1e9 * code + 0.2e9 * (vctrl - 0.9)
+
+    result = trim(plateau)
+    assert (result.code, result.branch) == (0, "neighbour")
+    assert [(code, round(vctrl, 4)) for code, vctrl, _ in result.history[3:7]] == [
+        (1, 1.1), (1, 1.1667), (1, 1.3), (0, 0.7)]
+    assert abs(result.frequency - 2.40e9) <= 1e6
+
+
+# counter readings of the extracted macro's tuning curves
+
+
+CASES = Path(__file__).parent / "cases"
+CORNERS = ("tt", "ss_cold_lv", "ss_hot_hv", "ff_cold_lv")
+TRIMS = 300
+
+
+class PhasedCounter:
+    """Whole-count readings of a tuning table, with the window's phase drawn anew for each reading.
+
+    A tester's REFCLK runs asynchronous to the VCO, so each window opens at a random point of a DIVOUT
+    cycle and COUNT is floor(cycles + phase), within one count of the ideal.
+    """
+
+    def __init__(self, path, seed):
+        self.points, self.bands = read_table(path)
+        self.random = random.Random(seed)
+
+    def frequency(self, code, vctrl):
+        (v0, v1, v2), (f0, f1, f2) = self.points, self.bands[code]
+        d01 = (f1 - f0) / (v1 - v0)
+        curve = ((f2 - f1) / (v2 - v1) - d01) / (v2 - v0)
+        return f0 + d01 * (vctrl - v0) + curve * (vctrl - v0) * (vctrl - v1)
+
+    def cycles(self, code, vctrl):
+        return self.frequency(code, vctrl) / DIVIDE * WINDOW / REFCLK
+
+    def __call__(self, code, vctrl):
+        return count_frequency(math.floor(self.cycles(code, vctrl) + self.random.random()))
+
+
+def read_table(path):
+    points, bands = None, {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if fields[0] == "points":
+            points = tuple(float(value) for value in fields[1:4])
+        elif fields[0] == "band":
+            bands[int(fields[1])] = tuple(float(value) for value in fields[2:5])
+    assert points is not None and sorted(bands) == list(range(8)), f"{path}: not a whole table"
+    return points, bands
+
+
+def nearest_code(counter, target=2.40e9):
+    # the code nearest the target at 0.9 V among those that reach it inside 0.5 to 1.3 V
+    reaching = [code for code in range(8)
+                if counter.frequency(code, 0.5) < target < counter.frequency(code, 1.3)]
+    distances = sorted((abs(counter.frequency(code, 0.9) - target), code) for code in reaching)
+    assert distances, "no code reaches the target"
+    if len(distances) > 1:
+        assert distances[1][0] - distances[0][0] > 2 * count_frequency(1), "two codes nearly as near"
+    return distances[0][1]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_trims_with_asynchronous_windows(corner):
+    table = CASES / f"tuning_{corner}.txt"
+    counter = PhasedCounter(table, seed=CORNERS.index(corner) + 1)
+    nearest = nearest_code(counter)
+    failed, elsewhere = [], []
+    for number in range(TRIMS):
+        try:
+            result = trim(counter, tolerance=count_frequency(0.5))
+        except TrimError as error:
+            failed.append(f"trim {number}: {error}")
+            continue
+        assert abs(counter.cycles(result.code, result.vctrl) - 960) < 1
+        assert 0.5 <= result.vctrl <= 1.3 and result.runs <= 12
+        if result.code != nearest:
+            elsewhere.append(f"trim {number}: code {result.code} at {result.vctrl:.4f} V")
+    print(f"{corner}: {len(failed)} of {TRIMS} trims ended without a code, {len(elsewhere)} off code {nearest}")
+    assert not failed, "\n".join(failed)
+    assert not elsewhere, "\n".join(elsewhere)
