@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 MAGIC ?= magic
 LEAVES = pair mirror varactor bank
 
-.PHONY: all build layout test logic signoff crossings settling gate-sections check pending plots clean
+.PHONY: all build layout test logic signoff crossings settling power-up gate-sections check pending plots clean
 
 all: build
 
@@ -75,6 +75,11 @@ SETTLING_RUN = build/signoff/settling/spec/settling/ss_hot_hv
 settling: layout
 	$(SIGNOFF) sim settling/settling.toml settling --corner ss_hot_hv --out build/signoff/settling
 	$(PYTHON) doc/plot_settling.py $(SETTLING_RUN)/settling.csv
+
+# once, outside CI: a 10 ns VDD ramp with EN low at ss_hot_hv, where the anodes take longest to return to their
+# bias, for the least time from VDD to EN (doc/settling.rst)
+power-up: layout
+	$(SIGNOFF) sim settling/settling.toml power_up --corner ss_hot_hv --out build/signoff/power_up
 
 check: test logic signoff pending
 

@@ -1,7 +1,7 @@
 * divide-by-16 for the PLL feedback clock
 .subckt divider CLK EN DIVOUT VDD VSS
 
-* clock gate: EN low holds the first stage clock high, so no stage switches
+* clock gate: EN low holds the first stage clock high
 * 6 um pmos, 4 um nmos stack: full-swing clock edges at 3.2 GHz at ss_cold_lv
 xmpa clocked CLK VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * 1 um: static enable path

@@ -29,7 +29,10 @@ Pins
      - 1.8 V nominal, 1.62 to 1.98 V
    * - TANKP, TANKN
      - analog
-     - coil terminals; the tank swings around VDD, 0.6 to 1.2 V peak differential
+     - coil terminals; the tank swings around VDD, 0.6 to 1.2 V peak differential at 2.40 GHz. The swing rises
+       with the band's frequency and leaves that range at the ends of the tuning range, from 0.52 V (ss_hot_hv,
+       code 7, 0.5 V) to 1.28 V (ff_cold_lv, code 0, 1.3 V) in the model bench's settled runs of every code at
+       0.5 and 1.3 V, extracted core
    * - VCTRL
      - analog in
      - control voltage from the PLL loop filter, 0.5 to 1.3 V; the tank frequency rises with it
@@ -38,7 +41,9 @@ Pins
      - 200 uA into the mirror's diode device
    * - EN
      - in
-     - CMOS level; high runs the tail, buffer and divider, low stops them
+     - CMOS level; high runs the tail, buffer and divider, low stops them. EN must rise at least 15 us after
+       VDD has settled, when the varactor anodes are back within 5 mV of their bias (``make power-up``, a 10 ns
+       VDD ramp with EN low at ss_hot_hv, extracted core, doc/settling.rst)
    * - BAND[2:0]
      - in
      - CMOS level, binary band code; 0 is the highest band
@@ -47,7 +52,8 @@ Pins
      - LO to the mixer, rail to rail into 100 fF a side
    * - DIVOUT
      - out
-     - tank frequency divided by 16, rail to rail; holds its level while EN is low
+     - tank frequency divided by 16, rail to rail; not held while EN is low, when the divider's dynamic stages
+       can toggle from leakage
    * - VPEAK
      - analog out
      - DC level that rises with the tank amplitude, for a tester's voltmeter (2 pF in the benches)
@@ -259,42 +265,7 @@ one known swing, so that
 
     swing = k x (VPEAK - VPEAK with EN low)
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - VPEAK with EN low, V
-     - VPEAK while running, V
-     - swing over the bands, V
-     - k at the run nearest 2.40 GHz
-     - worst error, %
-   * - tt
-     - 0.897
-     - 1.017 to 1.144
-     - 0.534 to 1.079
-     - 4.45
-     - 1.64
-   * - ss_cold_lv
-     - 0.587
-     - 0.703 to 0.835
-     - 0.508 to 1.062
-     - 4.38
-     - 1.76
-   * - ss_hot_hv
-     - 1.014
-     - 1.119 to 1.239
-     - 0.457 to 0.994
-     - 4.41
-     - 1.22
-   * - ff_cold_lv
-     - 0.767
-     - 0.915 to 1.042
-     - 0.658 to 1.176
-     - 4.43
-     - 3.38
-
-The figures are from the bands bench of the same run, over every code at VCTRL 0.5 and 1.3 V. The scale k is
-within 1.6% at the four corners, so one k of about 4.4 serves with the offset read at test.
+The performance table gives the worst error of this trim over every code at VCTRL 0.5 and 1.3 V at each corner.
 
 Test mode and band trim
 -----------------------
@@ -333,7 +304,8 @@ The count is within one of the ideal, because the window's two samples each fall
 
 Trim procedure, as almo/trim.py runs it:
 
-#. Apply VDD and 200 uA on IBIAS, set EN, TEST_EN and WINDOW = 160, and pulse RST_N low.
+#. Apply VDD and 200 uA on IBIAS with EN low, wait at least 15 us for the varactor anodes, then set EN, TEST_EN
+   and WINDOW = 160, and pulse RST_N low.
 #. For each reading, set BAND and VCTRL, wait 5 us for the varactor anodes to settle (10 us before the first
    reading after EN), pulse START, wait at least WINDOW + 3 REFCLK cycles until DONE is high, and read COUNT.
 #. At VCTRL = 0.9 V, search the codes by bisection for the two codes whose counts lie either side of 960.

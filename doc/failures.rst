@@ -416,3 +416,35 @@ Fix
    trims then end on the nearest code within one count of 960, in at most nine readings. The model bench's own
    trims and their points are unchanged at the four corners.
 
+DIVOUT not held while EN is low
+-------------------------------
+
+Symptom
+   The datasheet said that DIVOUT holds its level while EN is low. A 4 us copy of the power-up deck at ss_hot_hv,
+   with EN low throughout, saw DIVOUT cross half of VDD 174 times.
+
+Cause
+   EN low holds the first TSPC stage's clock high. Its dynamic nodes are then kept only by leakage, and they ring
+   through the stage's own feedback, so its output clocks the stages after it.
+
+Fix
+   None in the circuit. The datasheet now says that DIVOUT is not held while EN is low, and the comment on the
+   divider's clock gate no longer says that no stage switches.
+
+No time from VDD to EN
+----------------------
+
+Symptom
+   The datasheet gave no least time from VDD to EN, while the start-up bench, which meets its row, starts with
+   the anodes at their bias.
+
+Cause
+   A VDD ramp couples each anode up through its coupling MIM. After a 10 ns ramp with EN low the anodes rose
+   0.86 to 1.26 V above their bias and came back within 5 mV of it 8.0 to 14.2 us after the ramp, slowest at
+   ss_hot_hv (``make power-up`` and its scratch runs at the other corners, doc/settling.rst). EN rising with VDD
+   was not run here.
+
+Fix
+   The datasheet's EN row and the first step of the trim procedure ask for at least 15 us from VDD settled to EN,
+   and ``make power-up`` holds the slowest corner to it (row power_up_settled).
+

@@ -103,3 +103,42 @@ The settled frequency runs that the bands, trim and model benches use, with the 
 current is zero, read 0.56% above the long run's end on code 0 and 0.24% above it on code 7, at 0.5 V at this
 corner, with their anodes 20 and 16 mV below the long run's. The cause is not found; it is recorded in
 doc/failures.rst and signoff/pending.
+
+After power-up
+--------------
+
+A VDD ramp couples each anode up through its coupling MIM, and the anodes return to their bias through the same
+network. ``make power-up`` runs ``signoff sim settling/settling.toml power_up --corner ss_hot_hv``.
+benches/power_up.sp ramps VDD and IBIAS from zero in 10 ns with EN low, code 3 and VCTRL at 1.3 V through the
+bench's 1 kohm, and runs 40 us. It prints the largest anode step above the bias and the time from the end of the
+ramp after which both anodes stay within 5 mV of their value at the end of the run. At the steepest tuning gain
+(about 370 MHz/V) 5 mV moves the frequency by less than 0.1%.
+
+To find the slowest corner the deck was first run, 60 us long, at each corner of the specification from a scratch
+copy of this configuration. At tt, VCTRL of 0.5 and 0.9 V gave 9.72 and 10.86 us against 10.98 us at 1.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - ss_cold_lv
+     - ss_hot_hv
+     - ff_cold_lv
+   * - largest anode step above the bias, V
+     - 1.063
+     - 0.860
+     - 1.257
+     - 0.860
+   * - both anodes within 5 mV from, us
+     - 10.98
+     - 12.44
+     - 14.16
+     - 8.04
+
+The recorded run, ``make power-up`` at ss_hot_hv with the deck as committed, gave a step of 1.257 V and 14.16 us
+(row power_up_settled, at most 15 us), with VB itself within 5 mV of its end from 10.7 us. It took 183 532 time
+points and about 16 minutes, because the divider's dynamic stages toggle from leakage while EN is low and hold
+the step near 0.2 ns. EN must therefore rise at least 15 us after VDD has settled. The start-up bench starts from
+the operating point with EN low, the state that this wait reaches.
+

@@ -128,6 +128,7 @@ make layout     # the four leaves in build/layout, and the signed-off netlists o
 make plots      # doc/bands.png and doc/tuning.png from the last signoff run, doc/layout.png from build/layout
 make crossings  # once, outside CI: the benches at the crossings the four corners leave out
 make settling   # once, outside CI: the anodes' settling after EN and after a band change (doc/settling.rst)
+make power-up   # once, outside CI: the anodes after a VDD ramp with EN low, for the time from VDD to EN
 make gate-sections  # the pair's gate as ten sections against one lumped resistor (doc/gate.rst)
 .ci/run         # installs numpy, scipy, pytest and matplotlib, then make check, in a clean HOME
 ```
@@ -147,4 +148,4 @@ The tools are ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout (for the 
 | doc/ | design review, design failures, floorplan, CPU table, crossings record, plots and their generators |
 | signoff/ | the macro's configuration, one configuration a drawn leaf, the locked limits and the pending list |
 | crossings/ | the configuration that `make crossings` runs |
-| settling/ | the configuration that `make settling` runs |
+| settling/ | the configuration that `make settling` and `make power-up` run |
