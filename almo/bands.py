@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 
 def overlap_pct(bands):
@@ -54,6 +55,35 @@ def detector_error_pct(vpeak_off, vpeak, swing, trim_index):
     scale = swing[trim_index] / rise
     return max(abs(scale * (reading - vpeak_off) - actual) / actual * 100
                for reading, actual in zip(vpeak, swing))
+
+
+def read_tuning(path):
+    """Fitted points of the model's parameter file: ((v0, v1, v2), {code: (f0, f1, f2)}), in V and Hz."""
+    points, bands = None, {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            if fields[0] == "points" and len(fields) == 4:
+                points = tuple(float(value) for value in fields[1:])
+            elif fields[0] == "band" and len(fields) == 6:
+                bands[int(fields[1])] = tuple(float(value) for value in fields[2:5])
+            else:
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: not a points or band line: {line.strip()}") from None
+    if points is None or sorted(bands) != list(range(8)):
+        raise ValueError(f"{path}: not the points and all eight codes")
+    return points, bands
+
+
+def tuning_frequency(points, frequencies, vctrl):
+    """The model's quadratic through three fitted points, f0 + d01 (V - v0) + c (V - v0)(V - v1)."""
+    (v0, v1, v2), (f0, f1, f2) = points, frequencies
+    d01 = (f1 - f0) / (v1 - v0)
+    curve = ((f2 - f1) / (v2 - v1) - d01) / (v2 - v0)
+    return f0 + d01 * (vctrl - v0) + curve * (vctrl - v0) * (vctrl - v1)
 
 
 def _checked(bands):

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from almo.bands import codes_oscillating, coverage, detector_error_pct, overlap_pct
+from almo.bands import (codes_oscillating, coverage, detector_error_pct, overlap_pct, read_tuning,
+                        tuning_frequency)
 
+CASES = Path(__file__).parent / "cases"
 GHZ = 1e9
 
 
@@ -95,3 +99,36 @@ def test_detector_bad_input():
         detector_error_pct(1.5, [1.4, 1.45], [0.6, 0.8], 0)
     with pytest.raises(ValueError):
         detector_error_pct(1.0, [1.4], [0.6, 0.8], 0)
+
+
+# the model's parameter files
+
+
+def test_read_tuning():
+    points, bands = read_tuning(CASES / "tuning_tt.txt")
+    assert points == (0.5, 0.9, 1.3)
+    assert sorted(bands) == list(range(8))
+    assert bands[3] == (2.249262362e9, 2.361468972e9, 2.431546946e9)
+
+
+def test_read_tuning_fails_on_a_missing_code():
+    with pytest.raises(ValueError, match="all eight codes"):
+        read_tuning(CASES / "model_params_short.txt")
+
+
+def test_read_tuning_fails_on_a_garbled_line(tmp_path):
+    lines = (CASES / "model_params.txt").read_text().splitlines()
+    lines[5] = lines[5].replace("2.48e9", "2.48x9")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="line 6"):
+        read_tuning(garbled)
+
+
+def test_tuning_frequency():
+    points = (0.5, 0.9, 1.3)
+    frequencies = (2.17e9, 2.27e9, 2.35e9)
+    for vctrl, frequency in zip(points, frequencies):
+        assert tuning_frequency(points, frequencies, vctrl) == pytest.approx(frequency, rel=1e-12)
+    # d01 250 MHz/V, c -62.5 MHz/V^2: 2.17 + 0.05 + 0.0025 GHz at 0.7 V
+    assert tuning_frequency(points, frequencies, 0.7) == pytest.approx(2.2225e9, rel=1e-12)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from almo.bands import read_tuning, tuning_frequency
 from almo.trim import DIVIDE, REFCLK, WINDOW, TrimError, count_frequency, trim
 
 
@@ -179,34 +180,17 @@ class PhasedCounter:
     """
 
     def __init__(self, path, seed):
-        self.points, self.bands = read_table(path)
+        self.points, self.bands = read_tuning(path)
         self.random = random.Random(seed)
 
     def frequency(self, code, vctrl):
-        (v0, v1, v2), (f0, f1, f2) = self.points, self.bands[code]
-        d01 = (f1 - f0) / (v1 - v0)
-        curve = ((f2 - f1) / (v2 - v1) - d01) / (v2 - v0)
-        return f0 + d01 * (vctrl - v0) + curve * (vctrl - v0) * (vctrl - v1)
+        return tuning_frequency(self.points, self.bands[code], vctrl)
 
     def cycles(self, code, vctrl):
         return self.frequency(code, vctrl) / DIVIDE * WINDOW / REFCLK
 
     def __call__(self, code, vctrl):
         return count_frequency(math.floor(self.cycles(code, vctrl) + self.random.random()))
-
-
-def read_table(path):
-    points, bands = None, {}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if fields[0] == "points":
-            points = tuple(float(value) for value in fields[1:4])
-        elif fields[0] == "band":
-            bands[int(fields[1])] = tuple(float(value) for value in fields[2:5])
-    assert points is not None and sorted(bands) == list(range(8)), f"{path}: not a whole table"
-    return points, bands
 
 
 def nearest_code(counter, target=2.40e9):
