@@ -41,9 +41,10 @@ Pins
      - 200 uA into the mirror's diode device
    * - EN
      - in
-     - CMOS level; high runs the tail, buffer and divider, low stops them. EN must rise at least 15 us after
-       VDD has settled, when the varactor anodes are back within 5 mV of their bias (``make power-up``, a 10 ns
-       VDD ramp with EN low at ss_hot_hv, extracted core, doc/settling.rst)
+     - CMOS level; high runs the tail, buffer and divider, low stops the tail and buffer and holds the divider's
+       clock high. EN must rise at least 15 us after VDD has settled, when the varactor anodes are back within
+       5 mV of their bias (``make power-up``, a 10 ns VDD ramp with EN low at ss_hot_hv, extracted core,
+       doc/settling.rst)
    * - BAND[2:0]
      - in
      - CMOS level, binary band code; 0 is the highest band

@@ -70,7 +70,7 @@ Every row holds with the losses in, and the plan's room goals hold at the four c
 | TANKP, TANKN | analog | coil terminals; the coil centre tap is tied to VDD outside the macro |
 | VCTRL | analog in | control voltage from the PLL loop filter, 0.5 to 1.3 V |
 | IBIAS | analog in | 200 uA into the mirror's diode device |
-| EN | in | 1 starts the oscillator; 0 turns off the tail, the buffer and the divider |
+| EN | in | 1 starts the oscillator; 0 turns off the tail and the buffer and holds the divider's clock high |
 | BAND[2:0] | in | band code, binary; 0 is the highest band |
 | LOP, LON | out | LO to the mixer, rail to rail |
 | DIVOUT | out | tank frequency / 16 |
