@@ -340,3 +340,9 @@ work beside it.
 A second clean-clone run of ``.ci/run``, at commit 66b4241 after the review's mends (one well subcircuit, comments
 and labels), took 2373 s (39.6 minutes) with 9 984 s of user and 186 s of system time, 170 CPU-minutes, with the
 same figures and the same verdicts; the machine was quieter than for the first.
+
+A third, at commit 4ca8d6f (the trim's equal counts and bracket, the power-up deck outside CI, datasheet text),
+took 3163 s (52.7 minutes) with 12 264 s of user and 236 s of system time, 208 CPU-minutes, with the same figures
+and verdicts: 1545 s for the specification part and 1588 s for the faults. The changes left every run of CI on the
+same path with the same figures, so the spread of the three clones is put down to the machine, which was not
+measured.
