@@ -60,6 +60,10 @@ let stepp = -1
 let stepn = -1
 meas tran stepp max ap from=$&ramped to=$&stop > /dev/null
 meas tran stepn max an from=$&ramped to=$&stop > /dev/null
+if stepp lt 0 or stepn lt 0
+  echo "error: no anode maximum after the ramp"
+  quit 1
+end
 let offp = abs(ap - endp)
 let offn = abs(an - endn)
 let offb = abs(vb - endb)
@@ -70,7 +74,7 @@ meas tran lastp when offp=5m cross=last > /dev/null
 meas tran lastn when offn=5m cross=last > /dev/null
 meas tran lastb when offb=5m cross=last > /dev/null
 if lastp lt ramped or lastn lt ramped
-  echo "error: no anode came within 5 mV of its bias after the ramp"
+  echo "error: an anode last crossed 5 mV from its bias before the ramp ended, so no settling time is measured"
   quit 1
 end
 

@@ -112,7 +112,7 @@ network. ``make power-up`` runs ``signoff sim settling/settling.toml power_up --
 benches/power_up.sp ramps VDD and IBIAS from zero in 10 ns with EN low, code 3 and VCTRL at 1.3 V through the
 bench's 1 kohm, and runs 40 us. It prints the largest anode step above the bias and the time from the end of the
 ramp after which both anodes stay within 5 mV of their value at the end of the run. At the steepest tuning gain
-(about 370 MHz/V) 5 mV moves the frequency by less than 0.1%.
+of the model bench's quadratics (433 MHz/V, tt, code 0 at 0.5 V) 5 mV moves the frequency by 0.09%.
 
 To find the slowest corner the deck was first run, 60 us long, at each corner of the specification from a scratch
 copy of this configuration. At tt, VCTRL of 0.5 and 0.9 V gave 9.72 and 10.86 us against 10.98 us at 1.3 V.

@@ -3,19 +3,13 @@ from pathlib import Path
 
 import pytest
 
+from almo.bands import tuning_frequency
 from almo.trim import ModelCounter, TrimError, count_frequency, trim
 
 CASES = Path(__file__).parent / "cases"
 PARAMS = CASES / "model_params.txt"
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is needed")
-
-
-def newton(points, frequencies, vctrl):
-    (v0, v1, v2), (f0, f1, f2) = points, frequencies
-    d01 = (f1 - f0) / (v1 - v0)
-    curve = ((f2 - f1) / (v2 - v1) - d01) / (v2 - v0)
-    return f0 + d01 * (vctrl - v0) + curve * (vctrl - v0) * (vctrl - v1)
 
 
 def test_count_formula():
@@ -36,7 +30,8 @@ def test_model_through_fitted_points(tmp_path, vctrl):
 def test_model_between_points(tmp_path, vctrl):
     counter = ModelCounter(PARAMS, tmp_path)
     reading = counter.read(5, vctrl)
-    assert reading["frequency"] == pytest.approx(newton((0.5, 0.9, 1.3), (2.17e9, 2.27e9, 2.35e9), vctrl), rel=1e-9)
+    expected = tuning_frequency((0.5, 0.9, 1.3), (2.17e9, 2.27e9, 2.35e9), vctrl)
+    assert reading["frequency"] == pytest.approx(expected, rel=1e-9)
     # gain d01 + c (2V - v0 - v1), with d01 = 250 MHz/V and c = -62.5 MHz/V^2
     assert reading["gain"] == pytest.approx(2.5e8 - 6.25e7 * (2 * vctrl - 1.4), rel=1e-9)
     assert reading["swing"] == pytest.approx(0.75, rel=1e-9)
