@@ -346,3 +346,6 @@ took 3163 s (52.7 minutes) with 12 264 s of user and 236 s of system time, 208 C
 and verdicts: 1545 s for the specification part and 1588 s for the faults. The changes left every run of CI on the
 same path with the same figures, so the spread of the three clones is put down to the machine, which was not
 measured.
+A fourth, at commit 6299f42 (review mends to the power-up deck and the model test), took 3911 s (65.2 minutes)
+with 15 866 s of user and 276 s of system time, 269 CPU-minutes, again with the same figures and verdicts: 2073 s
+for the specification part and 1805 s for the faults. Nothing else of the project's ran beside it.
